@@ -1,0 +1,47 @@
+# =============================================================================
+# Makefile  build, main conversion and tests of sar8
+# =============================================================================
+
+SHELL    := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := sample_switch plate_driver split_array comparator phase_gen vcm_divider
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all main netlists rtl test unit signoff
+
+all: main
+
+# -----------------------------------------------------------------------------
+# Netlists and logic
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/spice $< > /dev/null
+	@test -s $@
+
+rtl: build/sar8_cosim.vvp
+
+build/sar8_cosim.vvp: rtl/sar8_control.sv rtl/sar8_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Main job and tests
+# -----------------------------------------------------------------------------
+
+main: netlists rtl
+	signoff sim signoff/sar8.toml adc --corner tt
+	@cat build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
+
+unit: netlists rtl
+	tclsh tests/all.tcl
+
+signoff: netlists rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: unit signoff
+	@echo "=== signoff/pending"; cat signoff/pending

@@ -1,0 +1,297 @@
+* ============================================================================
+* adc_core.inc  converter, sources and logic of the adc benches
+* ============================================================================
+
+.include spice/sar8_analog.spice
+
+.param tstart  = 10n
+.param rsource = 500
+.param lsb     = {2*vref/256}
+.func  vpos(c) = {0.6 + ((c + 0.5)*lsb - vref)/2}
+.func  vneg(c) = {0.6 - ((c + 0.5)*lsb - vref)/2}
+.func  tchange(k) = {tstart + (12*k - 5.5)*tclk}
+.param code0  = 100
+.param code1  = 0
+.param code2  = 15
+.param code3  = 16
+.param code4  = 63
+.param code5  = 64
+.param code6  = 87
+.param code7  = 88
+.param code8  = 127
+.param code9  = 128
+.param code10 = 135
+.param code11 = 136
+.param code12 = 191
+.param code13 = 192
+.param code14 = 239
+.param code15 = 240
+.param code16 = 255
+
+* ----------------------------------------------------------------------------
+* supplies and reference
+* ----------------------------------------------------------------------------
+vdd       vdd       0  {vdd}
+vlogic    vdd_logic 0  {vdd}
+vref      vref_src  0  {vref}
+rref      vref_src  vref  2
+vss       vss       0  0
+
+* ----------------------------------------------------------------------------
+* held inputs through the source impedance, changed in cycle 6
+* ----------------------------------------------------------------------------
+vsrc_p src_p 0 pwl(
++ 0 {vpos(code0)}
++ {tchange(1)} {vpos(code0)} {tchange(1) + 1n} {vpos(code1)}
++ {tchange(2)} {vpos(code1)} {tchange(2) + 1n} {vpos(code2)}
++ {tchange(3)} {vpos(code2)} {tchange(3) + 1n} {vpos(code3)}
++ {tchange(4)} {vpos(code3)} {tchange(4) + 1n} {vpos(code4)}
++ {tchange(5)} {vpos(code4)} {tchange(5) + 1n} {vpos(code5)}
++ {tchange(6)} {vpos(code5)} {tchange(6) + 1n} {vpos(code6)}
++ {tchange(7)} {vpos(code6)} {tchange(7) + 1n} {vpos(code7)}
++ {tchange(8)} {vpos(code7)} {tchange(8) + 1n} {vpos(code8)}
++ {tchange(9)} {vpos(code8)} {tchange(9) + 1n} {vpos(code9)}
++ {tchange(10)} {vpos(code9)} {tchange(10) + 1n} {vpos(code10)}
++ {tchange(11)} {vpos(code10)} {tchange(11) + 1n} {vpos(code11)}
++ {tchange(12)} {vpos(code11)} {tchange(12) + 1n} {vpos(code12)}
++ {tchange(13)} {vpos(code12)} {tchange(13) + 1n} {vpos(code13)}
++ {tchange(14)} {vpos(code13)} {tchange(14) + 1n} {vpos(code14)}
++ {tchange(15)} {vpos(code14)} {tchange(15) + 1n} {vpos(code15)}
++ {tchange(16)} {vpos(code15)} {tchange(16) + 1n} {vpos(code16)}
++ )
+rsrc_p src_p inp {rsource}
+vsrc_n src_n 0 pwl(
++ 0 {vneg(code0)}
++ {tchange(1)} {vneg(code0)} {tchange(1) + 1n} {vneg(code1)}
++ {tchange(2)} {vneg(code1)} {tchange(2) + 1n} {vneg(code2)}
++ {tchange(3)} {vneg(code2)} {tchange(3) + 1n} {vneg(code3)}
++ {tchange(4)} {vneg(code3)} {tchange(4) + 1n} {vneg(code4)}
++ {tchange(5)} {vneg(code4)} {tchange(5) + 1n} {vneg(code5)}
++ {tchange(6)} {vneg(code5)} {tchange(6) + 1n} {vneg(code6)}
++ {tchange(7)} {vneg(code6)} {tchange(7) + 1n} {vneg(code7)}
++ {tchange(8)} {vneg(code7)} {tchange(8) + 1n} {vneg(code8)}
++ {tchange(9)} {vneg(code8)} {tchange(9) + 1n} {vneg(code9)}
++ {tchange(10)} {vneg(code9)} {tchange(10) + 1n} {vneg(code10)}
++ {tchange(11)} {vneg(code10)} {tchange(11) + 1n} {vneg(code11)}
++ {tchange(12)} {vneg(code11)} {tchange(12) + 1n} {vneg(code12)}
++ {tchange(13)} {vneg(code12)} {tchange(13) + 1n} {vneg(code13)}
++ {tchange(14)} {vneg(code13)} {tchange(14) + 1n} {vneg(code14)}
++ {tchange(15)} {vneg(code14)} {tchange(15) + 1n} {vneg(code15)}
++ {tchange(16)} {vneg(code15)} {tchange(16) + 1n} {vneg(code16)}
++ )
+rsrc_n src_n inn {rsource}
+
+* ----------------------------------------------------------------------------
+* clock and reset
+* ----------------------------------------------------------------------------
+vclk     clk_src  0  pulse(0 {vdd} {tstart - 50p} 100p 100p {tclk/2 - 100p} {tclk})
+rclk     clk_src  clk_in  50
+xclkbuf  clk_in vss vss vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_4
+vrst     rst_n  0  pwl(0 0 3n 0 3.1n {vdd})
+
+* ----------------------------------------------------------------------------
+* converter
+* ----------------------------------------------------------------------------
+xdut inp inn vref clk trim0 trim1 trim2 trim3 trim4 decision
++ samp vcm_on short_on equalize s_on rep_on drv_en comp_en sec0 sec1 sec2 sec3 sec4 sec5
++ sec6 sec7 sec8 sec9 sec10 sec11 sec12 sec13 sec14 sec15 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7
++ dp8 dp9 dp10 dp11 dp12 dp13 dp14 dp15 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11
++ dn12 dn13 dn14 dn15
++ vdd vss sar8_analog
+
+* ----------------------------------------------------------------------------
+* trim pins at the zero-trim code
+* ----------------------------------------------------------------------------
+xtrim0   vss       vss vss vdd_logic vdd_logic trim0 sky130_fd_sc_hd__buf_1
+xtrim1   vss       vss vss vdd_logic vdd_logic trim1 sky130_fd_sc_hd__buf_1
+xtrim2   vss       vss vss vdd_logic vdd_logic trim2 sky130_fd_sc_hd__buf_1
+xtrim3   vss       vss vss vdd_logic vdd_logic trim3 sky130_fd_sc_hd__buf_1
+xtrim4   vdd_logic vss vss vdd_logic vdd_logic trim4 sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* control logic through d_cosim, kit buffers into the core
+* ----------------------------------------------------------------------------
+xdecbuf  decision vss vss vdd_logic vdd_logic decision_l sky130_fd_sc_hd__buf_1
+abridge_in [clk rst_n decision_l] [d_clk d_rst_n d_decision] bridge_in
+.model bridge_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=1p fall_delay=1p
+acontrol [d_clk d_rst_n d_decision]
++ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_samp d_vcm_on
++ d_short_on d_equalize d_s_on d_rep_on d_drv_en d_comp_en d_sec15 d_sec14 d_sec13 d_sec12
++ d_sec11 d_sec10 d_sec9 d_sec8 d_sec7 d_sec6 d_sec5 d_sec4 d_sec3 d_sec2 d_sec1 d_sec0
++ d_dp15 d_dp14 d_dp13 d_dp12 d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
++ d_dp1 d_dp0 d_dn15 d_dn14 d_dn13 d_dn12 d_dn11 d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4
++ d_dn3 d_dn2 d_dn1 d_dn0] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_cosim.vvp"] delay=1.8n
+abridge_out
++ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_samp d_vcm_on
++ d_short_on d_equalize d_s_on d_rep_on d_drv_en d_comp_en d_sec15 d_sec14 d_sec13 d_sec12
++ d_sec11 d_sec10 d_sec9 d_sec8 d_sec7 d_sec6 d_sec5 d_sec4 d_sec3 d_sec2 d_sec1 d_sec0
++ d_dp15 d_dp14 d_dp13 d_dp12 d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
++ d_dp1 d_dp0 d_dn15 d_dn14 d_dn13 d_dn12 d_dn11 d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4
++ d_dn3 d_dn2 d_dn1 d_dn0]
++ [code7 code6 code5 code4 code3 code2 code1 code0 valid samp_l vcm_on_l short_on_l
++ equalize_l s_on_l rep_on_l drv_en_l comp_en_l sec15_l sec14_l sec13_l sec12_l sec11_l
++ sec10_l sec9_l sec8_l sec7_l sec6_l sec5_l sec4_l sec3_l sec2_l sec1_l sec0_l dp15_l
++ dp14_l dp13_l dp12_l dp11_l dp10_l dp9_l dp8_l dp7_l dp6_l dp5_l dp4_l dp3_l dp2_l dp1_l
++ dp0_l dn15_l dn14_l dn13_l dn12_l dn11_l dn10_l dn9_l dn8_l dn7_l dn6_l dn5_l dn4_l dn3_l
++ dn2_l dn1_l dn0_l] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+xbuf_samp      samp_l vss vss vdd_logic vdd_logic samp sky130_fd_sc_hd__buf_2
+xbuf_vcm_on    vcm_on_l vss vss vdd_logic vdd_logic vcm_on sky130_fd_sc_hd__buf_2
+xbuf_short_on  short_on_l vss vss vdd_logic vdd_logic short_on sky130_fd_sc_hd__buf_2
+xbuf_equalize  equalize_l vss vss vdd_logic vdd_logic equalize sky130_fd_sc_hd__buf_2
+xbuf_s_on      s_on_l vss vss vdd_logic vdd_logic s_on sky130_fd_sc_hd__buf_2
+xbuf_rep_on    rep_on_l vss vss vdd_logic vdd_logic rep_on sky130_fd_sc_hd__buf_2
+xbuf_drv_en    drv_en_l vss vss vdd_logic vdd_logic drv_en sky130_fd_sc_hd__buf_2
+xbuf_comp_en   comp_en_l vss vss vdd_logic vdd_logic comp_en sky130_fd_sc_hd__buf_2
+xbuf_sec0      sec0_l vss vss vdd_logic vdd_logic sec0 sky130_fd_sc_hd__buf_2
+xbuf_sec1      sec1_l vss vss vdd_logic vdd_logic sec1 sky130_fd_sc_hd__buf_2
+xbuf_sec2      sec2_l vss vss vdd_logic vdd_logic sec2 sky130_fd_sc_hd__buf_2
+xbuf_sec3      sec3_l vss vss vdd_logic vdd_logic sec3 sky130_fd_sc_hd__buf_2
+xbuf_sec4      sec4_l vss vss vdd_logic vdd_logic sec4 sky130_fd_sc_hd__buf_2
+xbuf_sec5      sec5_l vss vss vdd_logic vdd_logic sec5 sky130_fd_sc_hd__buf_2
+xbuf_sec6      sec6_l vss vss vdd_logic vdd_logic sec6 sky130_fd_sc_hd__buf_2
+xbuf_sec7      sec7_l vss vss vdd_logic vdd_logic sec7 sky130_fd_sc_hd__buf_2
+xbuf_sec8      sec8_l vss vss vdd_logic vdd_logic sec8 sky130_fd_sc_hd__buf_2
+xbuf_sec9      sec9_l vss vss vdd_logic vdd_logic sec9 sky130_fd_sc_hd__buf_2
+xbuf_sec10     sec10_l vss vss vdd_logic vdd_logic sec10 sky130_fd_sc_hd__buf_2
+xbuf_sec11     sec11_l vss vss vdd_logic vdd_logic sec11 sky130_fd_sc_hd__buf_2
+xbuf_sec12     sec12_l vss vss vdd_logic vdd_logic sec12 sky130_fd_sc_hd__buf_2
+xbuf_sec13     sec13_l vss vss vdd_logic vdd_logic sec13 sky130_fd_sc_hd__buf_2
+xbuf_sec14     sec14_l vss vss vdd_logic vdd_logic sec14 sky130_fd_sc_hd__buf_2
+xbuf_sec15     sec15_l vss vss vdd_logic vdd_logic sec15 sky130_fd_sc_hd__buf_2
+xbuf_dp0       dp0_l vss vss vdd_logic vdd_logic dp0 sky130_fd_sc_hd__buf_2
+xbuf_dp1       dp1_l vss vss vdd_logic vdd_logic dp1 sky130_fd_sc_hd__buf_2
+xbuf_dp2       dp2_l vss vss vdd_logic vdd_logic dp2 sky130_fd_sc_hd__buf_2
+xbuf_dp3       dp3_l vss vss vdd_logic vdd_logic dp3 sky130_fd_sc_hd__buf_2
+xbuf_dp4       dp4_l vss vss vdd_logic vdd_logic dp4 sky130_fd_sc_hd__buf_2
+xbuf_dp5       dp5_l vss vss vdd_logic vdd_logic dp5 sky130_fd_sc_hd__buf_2
+xbuf_dp6       dp6_l vss vss vdd_logic vdd_logic dp6 sky130_fd_sc_hd__buf_2
+xbuf_dp7       dp7_l vss vss vdd_logic vdd_logic dp7 sky130_fd_sc_hd__buf_2
+xbuf_dp8       dp8_l vss vss vdd_logic vdd_logic dp8 sky130_fd_sc_hd__buf_2
+xbuf_dp9       dp9_l vss vss vdd_logic vdd_logic dp9 sky130_fd_sc_hd__buf_2
+xbuf_dp10      dp10_l vss vss vdd_logic vdd_logic dp10 sky130_fd_sc_hd__buf_2
+xbuf_dp11      dp11_l vss vss vdd_logic vdd_logic dp11 sky130_fd_sc_hd__buf_2
+xbuf_dp12      dp12_l vss vss vdd_logic vdd_logic dp12 sky130_fd_sc_hd__buf_2
+xbuf_dp13      dp13_l vss vss vdd_logic vdd_logic dp13 sky130_fd_sc_hd__buf_2
+xbuf_dp14      dp14_l vss vss vdd_logic vdd_logic dp14 sky130_fd_sc_hd__buf_2
+xbuf_dp15      dp15_l vss vss vdd_logic vdd_logic dp15 sky130_fd_sc_hd__buf_2
+xbuf_dn0       dn0_l vss vss vdd_logic vdd_logic dn0 sky130_fd_sc_hd__buf_2
+xbuf_dn1       dn1_l vss vss vdd_logic vdd_logic dn1 sky130_fd_sc_hd__buf_2
+xbuf_dn2       dn2_l vss vss vdd_logic vdd_logic dn2 sky130_fd_sc_hd__buf_2
+xbuf_dn3       dn3_l vss vss vdd_logic vdd_logic dn3 sky130_fd_sc_hd__buf_2
+xbuf_dn4       dn4_l vss vss vdd_logic vdd_logic dn4 sky130_fd_sc_hd__buf_2
+xbuf_dn5       dn5_l vss vss vdd_logic vdd_logic dn5 sky130_fd_sc_hd__buf_2
+xbuf_dn6       dn6_l vss vss vdd_logic vdd_logic dn6 sky130_fd_sc_hd__buf_2
+xbuf_dn7       dn7_l vss vss vdd_logic vdd_logic dn7 sky130_fd_sc_hd__buf_2
+xbuf_dn8       dn8_l vss vss vdd_logic vdd_logic dn8 sky130_fd_sc_hd__buf_2
+xbuf_dn9       dn9_l vss vss vdd_logic vdd_logic dn9 sky130_fd_sc_hd__buf_2
+xbuf_dn10      dn10_l vss vss vdd_logic vdd_logic dn10 sky130_fd_sc_hd__buf_2
+xbuf_dn11      dn11_l vss vss vdd_logic vdd_logic dn11 sky130_fd_sc_hd__buf_2
+xbuf_dn12      dn12_l vss vss vdd_logic vdd_logic dn12 sky130_fd_sc_hd__buf_2
+xbuf_dn13      dn13_l vss vss vdd_logic vdd_logic dn13 sky130_fd_sc_hd__buf_2
+xbuf_dn14      dn14_l vss vss vdd_logic vdd_logic dn14 sky130_fd_sc_hd__buf_2
+xbuf_dn15      dn15_l vss vss vdd_logic vdd_logic dn15 sky130_fd_sc_hd__buf_2
+
+
+* ----------------------------------------------------------------------------
+* saved vectors
+* ----------------------------------------------------------------------------
+.save v(clk) v(valid) v(samp_l) v(src_p) v(src_n) v(vref_src) v(vdd)
+.save v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save i(vdd) i(vref) v(decision) v(xdut.x_p) v(xdut.x_n) v(xdut.comp_clk)
+.save v(xdut.xarray.tp0) v(xdut.xarray.tp1) v(xdut.xarray.tp2) v(xdut.xarray.tp3) v(xdut.xarray.tp4) v(xdut.xarray.tp5) v(xdut.xarray.tp6) v(xdut.xarray.tp7)
+.save v(xdut.xarray.tp8) v(xdut.xarray.tp9) v(xdut.xarray.tp10) v(xdut.xarray.tp11) v(xdut.xarray.tp12) v(xdut.xarray.tp13) v(xdut.xarray.tp14) v(xdut.xarray.tp15)
+.save v(xdut.xarray.tn0) v(xdut.xarray.tn1) v(xdut.xarray.tn2) v(xdut.xarray.tn3) v(xdut.xarray.tn4) v(xdut.xarray.tn5) v(xdut.xarray.tn6) v(xdut.xarray.tn7)
+.save v(xdut.xarray.tn8) v(xdut.xarray.tn9) v(xdut.xarray.tn10) v(xdut.xarray.tn11) v(xdut.xarray.tn12) v(xdut.xarray.tn13) v(xdut.xarray.tn14) v(xdut.xarray.tn15)
+
+.options klu
+.tran 100p {tstart + (12*conversions + 5)*tclk}
+
+.control
+set num_threads=1
+run
+
+* supply charge over 15 whole conversions
+meas tran t_from when v(valid)=0.8 rise=2
+meas tran t_to when v(valid)=0.8 rise=17
+meas tran q_vdd integ i(vdd) from=$&t_from to=$&t_to
+meas tran q_vref integ i(vref) from=$&t_from to=$&t_to
+meas tran v_vdd avg v(vdd) from=$&t_from to=$&t_to
+meas tran v_vref avg v(vref_src) from=$&t_from to=$&t_to
+echo "post charge_window $&t_from $&t_to"
+echo "post charge_vdd $&q_vdd $&v_vdd"
+echo "post charge_vref $&q_vref $&v_vref"
+
+* lowest top-plate voltage of every section
+meas tran low_tp0 min v(xdut.xarray.tp0)
+echo "post top_low tp0 $&low_tp0"
+meas tran low_tp1 min v(xdut.xarray.tp1)
+echo "post top_low tp1 $&low_tp1"
+meas tran low_tp2 min v(xdut.xarray.tp2)
+echo "post top_low tp2 $&low_tp2"
+meas tran low_tp3 min v(xdut.xarray.tp3)
+echo "post top_low tp3 $&low_tp3"
+meas tran low_tp4 min v(xdut.xarray.tp4)
+echo "post top_low tp4 $&low_tp4"
+meas tran low_tp5 min v(xdut.xarray.tp5)
+echo "post top_low tp5 $&low_tp5"
+meas tran low_tp6 min v(xdut.xarray.tp6)
+echo "post top_low tp6 $&low_tp6"
+meas tran low_tp7 min v(xdut.xarray.tp7)
+echo "post top_low tp7 $&low_tp7"
+meas tran low_tp8 min v(xdut.xarray.tp8)
+echo "post top_low tp8 $&low_tp8"
+meas tran low_tp9 min v(xdut.xarray.tp9)
+echo "post top_low tp9 $&low_tp9"
+meas tran low_tp10 min v(xdut.xarray.tp10)
+echo "post top_low tp10 $&low_tp10"
+meas tran low_tp11 min v(xdut.xarray.tp11)
+echo "post top_low tp11 $&low_tp11"
+meas tran low_tp12 min v(xdut.xarray.tp12)
+echo "post top_low tp12 $&low_tp12"
+meas tran low_tp13 min v(xdut.xarray.tp13)
+echo "post top_low tp13 $&low_tp13"
+meas tran low_tp14 min v(xdut.xarray.tp14)
+echo "post top_low tp14 $&low_tp14"
+meas tran low_tp15 min v(xdut.xarray.tp15)
+echo "post top_low tp15 $&low_tp15"
+meas tran low_tn0 min v(xdut.xarray.tn0)
+echo "post top_low tn0 $&low_tn0"
+meas tran low_tn1 min v(xdut.xarray.tn1)
+echo "post top_low tn1 $&low_tn1"
+meas tran low_tn2 min v(xdut.xarray.tn2)
+echo "post top_low tn2 $&low_tn2"
+meas tran low_tn3 min v(xdut.xarray.tn3)
+echo "post top_low tn3 $&low_tn3"
+meas tran low_tn4 min v(xdut.xarray.tn4)
+echo "post top_low tn4 $&low_tn4"
+meas tran low_tn5 min v(xdut.xarray.tn5)
+echo "post top_low tn5 $&low_tn5"
+meas tran low_tn6 min v(xdut.xarray.tn6)
+echo "post top_low tn6 $&low_tn6"
+meas tran low_tn7 min v(xdut.xarray.tn7)
+echo "post top_low tn7 $&low_tn7"
+meas tran low_tn8 min v(xdut.xarray.tn8)
+echo "post top_low tn8 $&low_tn8"
+meas tran low_tn9 min v(xdut.xarray.tn9)
+echo "post top_low tn9 $&low_tn9"
+meas tran low_tn10 min v(xdut.xarray.tn10)
+echo "post top_low tn10 $&low_tn10"
+meas tran low_tn11 min v(xdut.xarray.tn11)
+echo "post top_low tn11 $&low_tn11"
+meas tran low_tn12 min v(xdut.xarray.tn12)
+echo "post top_low tn12 $&low_tn12"
+meas tran low_tn13 min v(xdut.xarray.tn13)
+echo "post top_low tn13 $&low_tn13"
+meas tran low_tn14 min v(xdut.xarray.tn14)
+echo "post top_low tn14 $&low_tn14"
+meas tran low_tn15 min v(xdut.xarray.tn15)
+echo "post top_low tn15 $&low_tn15"
+
+* codes, sampling instants and inputs for the post script
+linearize v(clk) v(valid) v(samp_l) v(src_p) v(src_n) v(vref_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(decision) v(xdut.x_p) v(xdut.x_n) v(xdut.comp_clk)
+set wr_singlescale
+set wr_vecnames
+wrdata adc_wave.txt v(clk) v(valid) v(samp_l) v(src_p) v(src_n) v(vref_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(decision) v(xdut.x_p) v(xdut.x_n) v(xdut.comp_clk)
+.endc

@@ -1,0 +1,302 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================================
+comparator.sch  double-tail comparator with capacitive offset trim
+============================================================================} -400 -600 0 0 0.4 0.4 {}
+T {clock inverter} 0 -120 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=clk_b}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {2x n, drives tail switch and resets} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=clk_b}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=clk}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
+T {fast fall starts evaluation} 360 50 0 0 0.2 0.2 {}
+T {tail bias from vref} 0 380 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M3 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l9 lab=bias_p}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l10 lab=vref}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l12 lab=vss}
+T {long lvt at vref, about 8 uA, falls with mobility} -60 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 500 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 470 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 400 500 0 0 {name=l14 lab=bias_p}
+C {devices/lab_pin.sym} 440 530 0 1 {name=l15 lab=bias_p}
+C {devices/lab_pin.sym} 440 500 0 1 {name=l16 lab=vdd}
+T {mirror diode, 1 unit of 8} 360 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 500 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 470 0 1 {name=l17 lab=bias_p}
+C {devices/lab_pin.sym} 840 530 0 1 {name=l18 lab=vdd}
+T {holds bias_p against tail switching} 780 550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1260 500 0 0 {name=C2 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1260 470 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 1260 530 0 1 {name=l20 lab=vss}
+T {bottom plate of C1, est.} 1200 550 0 0 0.2 0.2 {}
+T {clocked tail} 0 880 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M5 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 lab=bias_p}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l23 lab=tail_top}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l24 lab=vdd}
+T {mirror output, 8 units, about 60 uA tail} -60 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1000 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 970 0 1 {name=l25 lab=tail_top}
+C {devices/lab_pin.sym} 400 1000 0 0 {name=l26 lab=clk_b}
+C {devices/lab_pin.sym} 440 1030 0 1 {name=l27 lab=tail}
+C {devices/lab_pin.sym} 440 1000 0 1 {name=l28 lab=vdd}
+T {switch, small drop at full tail current} 360 1050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 1000 0 0 {name=C3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 840 970 0 1 {name=l29 lab=tail}
+C {devices/lab_pin.sym} 840 1030 0 1 {name=l30 lab=vss}
+T {wire load, est.} 780 1050 0 0 0.2 0.2 {}
+T {input pair and reset} 0 1380 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=M7 L=0.35 W=8.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l31 lab=tail}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l32 lab=inp}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l33 lab=dp}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l34 lab=tail}
+T {3 um2 for 9 mV rms offset} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1500 0 0 {name=M8 L=0.35 W=8.6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 1470 0 1 {name=l35 lab=tail}
+C {devices/lab_pin.sym} 400 1500 0 0 {name=l36 lab=inn}
+C {devices/lab_pin.sym} 440 1530 0 1 {name=l37 lab=dn}
+C {devices/lab_pin.sym} 440 1500 0 1 {name=l38 lab=tail}
+T {3 um2 for 9 mV rms offset} 360 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1500 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 1470 0 1 {name=l39 lab=dp}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l40 lab=clk_b}
+C {devices/lab_pin.sym} 860 1530 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 860 1500 0 1 {name=l42 lab=vss}
+T {clears dp within reset} 780 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1500 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1470 0 1 {name=l43 lab=dn}
+C {devices/lab_pin.sym} 1240 1500 0 0 {name=l44 lab=clk_b}
+C {devices/lab_pin.sym} 1280 1530 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1280 1500 0 1 {name=l46 lab=vss}
+T {clears dn within reset} 1200 1550 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1760 0 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=l47 lab=dp}
+C {devices/lab_pin.sym} 0 1790 0 1 {name=l48 lab=vss}
+T {wire load, est.} -60 1810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 420 1760 0 0 {name=C5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 420 1730 0 1 {name=l49 lab=dn}
+C {devices/lab_pin.sym} 420 1790 0 1 {name=l50 lab=vss}
+T {wire load, est.} 360 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1760 0 0 {name=C10 W=2.6 L=2.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 1730 0 1 {name=l51 lab=dp}
+C {devices/lab_pin.sym} 840 1790 0 1 {name=l52 lab=vss}
+T {sets trim step, bottom plate on vss} 780 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1760 0 0 {name=C11 W=2.6 L=2.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1730 0 1 {name=l53 lab=dn}
+C {devices/lab_pin.sym} 1260 1790 0 1 {name=l54 lab=vss}
+T {sets trim step, bottom plate on vss} 1200 1810 0 0 0.2 0.2 {}
+T {offset trim on dp} 2000 -120 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l55 lab=trim0}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l56 lab=dp}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l57 lab=trim0}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l58 lab=vdd}
+T {1 lvt unit, flat C with dp below 1 V} 1940 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 0 0 0 {name=M12 L=0.35 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2440 -30 0 1 {name=l59 lab=trim1}
+C {devices/lab_pin.sym} 2400 0 0 0 {name=l60 lab=dp}
+C {devices/lab_pin.sym} 2440 30 0 1 {name=l61 lab=trim1}
+C {devices/lab_pin.sym} 2440 0 0 1 {name=l62 lab=vdd}
+T {2 lvt units, flat C with dp below 1 V} 2360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 0 0 0 {name=M13 L=0.35 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2860 -30 0 1 {name=l63 lab=trim2}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l64 lab=dp}
+C {devices/lab_pin.sym} 2860 30 0 1 {name=l65 lab=trim2}
+C {devices/lab_pin.sym} 2860 0 0 1 {name=l66 lab=vdd}
+T {4 lvt units, flat C with dp below 1 V} 2780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 0 0 0 {name=M14 L=0.35 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -30 0 1 {name=l67 lab=trim3}
+C {devices/lab_pin.sym} 3240 0 0 0 {name=l68 lab=dp}
+C {devices/lab_pin.sym} 3280 30 0 1 {name=l69 lab=trim3}
+C {devices/lab_pin.sym} 3280 0 0 1 {name=l70 lab=vdd}
+T {8 lvt units, flat C with dp below 1 V} 3200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 0 0 0 {name=M15 L=0.35 W=6.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3700 -30 0 1 {name=l71 lab=trim4}
+C {devices/lab_pin.sym} 3660 0 0 0 {name=l72 lab=dp}
+C {devices/lab_pin.sym} 3700 30 0 1 {name=l73 lab=trim4}
+C {devices/lab_pin.sym} 3700 0 0 1 {name=l74 lab=vdd}
+T {16 lvt units, flat C with dp below 1 V} 3620 50 0 0 0.2 0.2 {}
+T {fixed 16 units on dn} 2000 380 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 500 0 0 {name=M16 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l76 lab=dn}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 2020 500 0 1 {name=l78 lab=vdd}
+T {copy of bit 0, fixed off} 1940 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 500 0 0 {name=M17 L=0.35 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2440 470 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 2400 500 0 0 {name=l80 lab=dn}
+C {devices/lab_pin.sym} 2440 530 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 2440 500 0 1 {name=l82 lab=vdd}
+T {copy of bit 1, fixed off} 2360 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 500 0 0 {name=M18 L=0.35 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2860 470 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 2820 500 0 0 {name=l84 lab=dn}
+C {devices/lab_pin.sym} 2860 530 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 2860 500 0 1 {name=l86 lab=vdd}
+T {copy of bit 2, fixed off} 2780 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 500 0 0 {name=M19 L=0.35 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3280 470 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 3240 500 0 0 {name=l88 lab=dn}
+C {devices/lab_pin.sym} 3280 530 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 3280 500 0 1 {name=l90 lab=vdd}
+T {copy of bit 3, fixed off} 3200 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 500 0 0 {name=M20 L=0.35 W=6.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3700 470 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 3660 500 0 0 {name=l92 lab=dn}
+C {devices/lab_pin.sym} 3700 530 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 3700 500 0 1 {name=l94 lab=vdd}
+T {copy of bit 4, fixed on} 3620 550 0 0 0.2 0.2 {}
+T {second stage latch} 2000 880 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 970 0 1 {name=l95 lab=s_set}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l96 lab=dn}
+C {devices/lab_pin.sym} 2020 1030 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 2020 1000 0 1 {name=l98 lab=vss}
+T {lvt, trips early as dn rises} 1940 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2420 1000 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2440 970 0 1 {name=l99 lab=s_reset}
+C {devices/lab_pin.sym} 2400 1000 0 0 {name=l100 lab=dp}
+C {devices/lab_pin.sym} 2440 1030 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 2440 1000 0 1 {name=l102 lab=vss}
+T {lvt, trips early as dp rises} 2360 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2840 1000 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 970 0 1 {name=l103 lab=set_b}
+C {devices/lab_pin.sym} 2820 1000 0 0 {name=l104 lab=reset_b}
+C {devices/lab_pin.sym} 2860 1030 0 1 {name=l105 lab=s_set}
+C {devices/lab_pin.sym} 2860 1000 0 1 {name=l106 lab=vss}
+T {1 um, regenerates into one inverter} 2780 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 1000 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 970 0 1 {name=l107 lab=reset_b}
+C {devices/lab_pin.sym} 3240 1000 0 0 {name=l108 lab=set_b}
+C {devices/lab_pin.sym} 3280 1030 0 1 {name=l109 lab=s_reset}
+C {devices/lab_pin.sym} 3280 1000 0 1 {name=l110 lab=vss}
+T {1 um, regenerates into one inverter} 3200 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1260 0 0 {name=M25 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1230 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1980 1260 0 0 {name=l112 lab=reset_b}
+C {devices/lab_pin.sym} 2020 1290 0 1 {name=l113 lab=set_b}
+C {devices/lab_pin.sym} 2020 1260 0 1 {name=l114 lab=vdd}
+T {1 um, restores the losing side} 1940 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 1260 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1230 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 2400 1260 0 0 {name=l116 lab=set_b}
+C {devices/lab_pin.sym} 2440 1290 0 1 {name=l117 lab=reset_b}
+C {devices/lab_pin.sym} 2440 1260 0 1 {name=l118 lab=vdd}
+T {1 um, restores the losing side} 2360 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 1260 0 0 {name=M27 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 1230 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 2820 1260 0 0 {name=l120 lab=clk}
+C {devices/lab_pin.sym} 2860 1290 0 1 {name=l121 lab=set_b}
+C {devices/lab_pin.sym} 2860 1260 0 1 {name=l122 lab=vdd}
+T {0.5 um, precharge within reset} 2780 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 1260 0 0 {name=M28 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 1230 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 3240 1260 0 0 {name=l124 lab=clk}
+C {devices/lab_pin.sym} 3280 1290 0 1 {name=l125 lab=reset_b}
+C {devices/lab_pin.sym} 3280 1260 0 1 {name=l126 lab=vdd}
+T {0.5 um, precharge within reset} 3200 1310 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 1520 0 0 {name=C6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 1490 0 1 {name=l127 lab=set_b}
+C {devices/lab_pin.sym} 2000 1550 0 1 {name=l128 lab=vss}
+T {wire load, est.} 1940 1570 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2420 1520 0 0 {name=C7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2420 1490 0 1 {name=l129 lab=reset_b}
+C {devices/lab_pin.sym} 2420 1550 0 1 {name=l130 lab=vss}
+T {wire load, est.} 2360 1570 0 0 0.2 0.2 {}
+T {output set-reset latch} 2000 1780 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1900 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1870 0 1 {name=l131 lab=vdd}
+C {devices/lab_pin.sym} 1980 1900 0 0 {name=l132 lab=set_b}
+C {devices/lab_pin.sym} 2020 1930 0 1 {name=l133 lab=set}
+C {devices/lab_pin.sym} 2020 1900 0 1 {name=l134 lab=vdd}
+T {equal load on both latch sides} 1940 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 1900 0 0 {name=M30 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 1870 0 1 {name=l135 lab=set}
+C {devices/lab_pin.sym} 2400 1900 0 0 {name=l136 lab=set_b}
+C {devices/lab_pin.sym} 2440 1930 0 1 {name=l137 lab=vss}
+C {devices/lab_pin.sym} 2440 1900 0 1 {name=l138 lab=vss}
+T {equal load on both latch sides} 2360 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 1900 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 1870 0 1 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 2820 1900 0 0 {name=l140 lab=reset_b}
+C {devices/lab_pin.sym} 2860 1930 0 1 {name=l141 lab=reset}
+C {devices/lab_pin.sym} 2860 1900 0 1 {name=l142 lab=vdd}
+T {equal load on both latch sides} 2780 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 1900 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 1870 0 1 {name=l143 lab=reset}
+C {devices/lab_pin.sym} 3240 1900 0 0 {name=l144 lab=reset_b}
+C {devices/lab_pin.sym} 3280 1930 0 1 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 3280 1900 0 1 {name=l146 lab=vss}
+T {equal load on both latch sides} 3200 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2160 0 0 {name=M33 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2130 0 1 {name=l147 lab=out_b}
+C {devices/lab_pin.sym} 1980 2160 0 0 {name=l148 lab=set}
+C {devices/lab_pin.sym} 2020 2190 0 1 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 2020 2160 0 1 {name=l150 lab=vss}
+T {overpowers the holding pull-up} 1940 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 2160 0 0 {name=M34 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 2130 0 1 {name=l151 lab=out}
+C {devices/lab_pin.sym} 2400 2160 0 0 {name=l152 lab=reset}
+C {devices/lab_pin.sym} 2440 2190 0 1 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 2440 2160 0 1 {name=l154 lab=vss}
+T {overpowers the holding pull-up} 2360 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2840 2160 0 0 {name=M35 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 2130 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 2820 2160 0 0 {name=l156 lab=out_b}
+C {devices/lab_pin.sym} 2860 2190 0 1 {name=l157 lab=out}
+C {devices/lab_pin.sym} 2860 2160 0 1 {name=l158 lab=vdd}
+T {drives a buf_1 input} 2780 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 2160 0 0 {name=M36 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 2130 0 1 {name=l159 lab=out}
+C {devices/lab_pin.sym} 3240 2160 0 0 {name=l160 lab=out_b}
+C {devices/lab_pin.sym} 3280 2190 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 3280 2160 0 1 {name=l162 lab=vss}
+T {holds out low} 3200 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2420 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2390 0 1 {name=l163 lab=vdd}
+C {devices/lab_pin.sym} 1980 2420 0 0 {name=l164 lab=out}
+C {devices/lab_pin.sym} 2020 2450 0 1 {name=l165 lab=out_b}
+C {devices/lab_pin.sym} 2020 2420 0 1 {name=l166 lab=vdd}
+T {drives a buf_1 input} 1940 2470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2420 2420 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 2390 0 1 {name=l167 lab=out_b}
+C {devices/lab_pin.sym} 2400 2420 0 0 {name=l168 lab=out}
+C {devices/lab_pin.sym} 2440 2450 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 2440 2420 0 1 {name=l170 lab=vss}
+T {holds out_b low} 2360 2470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2840 2420 0 0 {name=C8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2840 2390 0 1 {name=l171 lab=out}
+C {devices/lab_pin.sym} 2840 2450 0 1 {name=l172 lab=vss}
+T {wire load, est.} 2780 2470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3260 2420 0 0 {name=C9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3260 2390 0 1 {name=l173 lab=out_b}
+C {devices/lab_pin.sym} 3260 2450 0 1 {name=l174 lab=vss}
+T {wire load, est.} 3200 2470 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=inn}
+C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=clk}
+C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=trim0}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=trim1}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=trim2}
+C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=trim3}
+C {devices/ipin.sym} -400 -120 0 0 {name=p8 lab=trim4}
+C {devices/ipin.sym} -400 -80 0 0 {name=p9 lab=vref}
+C {devices/opin.sym} -400 -40 0 0 {name=p10 lab=out}
+C {devices/opin.sym} -400 0 0 0 {name=p11 lab=out_b}
+C {devices/iopin.sym} -400 40 0 0 {name=p12 lab=vdd}
+C {devices/iopin.sym} -400 80 0 0 {name=p13 lab=vss}

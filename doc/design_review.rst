@@ -1,0 +1,149 @@
+=====================
+sar8 plan review
+=====================
+
+1 Scope
+=======
+
+The plan of sar8 was reviewed by reading and hand calculation before any
+circuit existed. The cases of the first review (R1 to R15) and of a second
+reading of the plan (S1 to S3) are kept below with the fix taken and the test
+or run that covers each. A run marked *later* does not exist yet and stands in
+``signoff/pending``.
+
+2 Findings
+==========
+
+The following table lists each failing case with its severity and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first fine step joins only two units to the comparator, so offset,
+       noise and the cycle-7 kT/C are multiplied by 1/a_5. With 8 fF units and
+       110 fF of fixed capacitance a 0.75 mV residual offset gives 0.7 LSB DNL.
+     - serious
+     - 16 fF units, replica leaves the fine node after the bound step, fine
+       node fixed capacitance budget 32 fF, every term referred through a_k.
+     - ``sampler`` bench prints C_pf from the netlist (now); model rows dnl,
+       missing_codes and sndr (later); ``adc`` inputs either side of b5
+       thresholds (now).
+   * - R2
+     - A capacitive trim is worth (I/gm)(dC/C) at the input. With a switch tail
+       the overdrive halves from 1.8 V, 27 C to 1.62 V, -40 C, so a 10 mV
+       sample trimmed to zero reads 5 mV.
+     - serious
+     - vcm lowered to 0.5 V, clocked current tail biased from vref, no
+       self-biased block.
+     - ``trim`` bench rows trim_offset and pretrim_offset, trim strength
+       printed at both conditions (now).
+   * - R3
+     - The sampler was sized for settling only. Its signal-dependent time
+       constant gives 42 dB at ss, 1.62 V, -40 C for a 3.9 MHz tone.
+     - serious
+     - Signal-dependent part of tau at most 0.2 ns at the weakest input.
+     - ``sampler`` bench (now); model row sndr with tau against input (later).
+   * - R4
+     - Below mid-scale the fine interval ends at the b7 threshold, so a 4-unit
+       section error e appears as 64 e LSB at codes 127 and 128.
+     - serious
+     - Extracted section ratios within 0.15 %, top wiring scaled with weight.
+     - split_array configuration ratio row and model dnl row (later).
+   * - R5
+     - The first noise table left out fine-phase kT/C and referred comparator
+       noise wrongly, giving 46.3 dB at typical and 45.4 dB at ff_hot.
+     - serious
+     - Noise budget with every term referred through a_k.
+     - Model row sndr at every corner (later).
+   * - R6
+     - Read literally, S reopened in cycle 7 and left SCA2 off the comparator
+       in the fine phase.
+     - minor
+     - S stays closed from cycle 7 to the next cycle 6.
+     - Control word check of ``tests/tb_control.sv`` in every cycle (now).
+   * - R7
+     - The X/Y short was not said to open at the sampling instant, which would
+       short out b1.
+     - minor
+     - The short opens with the vcm switch in cycle 2.
+     - ``tests/tb_control.sv`` (now).
+   * - R8
+     - Y lacked copies of the short and vcm switches, and a static dummy would
+       match the comparator's evaluating capacitance, putting the fine range
+       30 % off.
+     - minor
+     - Both switches mirrored on Y, clocked replica held in reset during the
+       bound step.
+     - ``adc`` inputs either side of coarse boundaries (now); model dnl row
+       (later).
+   * - R9
+     - Sampling switches closing before the sections reconnect drive a section
+       with its bottom plate at vref to about -0.6 V.
+     - minor
+     - Drivers off, then sections, S, short and vcm switch on, then sampling
+       switches on, ordered by ``phase_gen`` tiers.
+     - ``tests/tb_control.sv`` order check and the ``adc`` bench's lowest
+       top-plate voltage (now).
+   * - R10
+     - An ungated comparator clock evaluates in cycle 7 as the short opens.
+     - minor
+     - Comparator clock only in cycles 2 to 5 and 8 to 11.
+     - ``tests/tb_control.sv`` (now).
+   * - R11
+     - A 2.000 us run ends before the 16th code is registered.
+     - minor
+     - Reset and 17 conversions, codes taken on valid, the first discarded.
+     - ``adc`` bench and ``scripts/adc_post.tcl`` (now).
+   * - R12
+     - d_cosim registers have no delay, and a flow that sees ``decision`` as a
+       full-cycle input passes falsely.
+     - minor
+     - d_cosim delay at the slow register's clock-to-output and mux, flow input
+       arriving 9 ns after the edge.
+     - ``adc`` at ss_cold (now); flow_setup (later).
+   * - R13
+     - A trim step and range fixed at one corner cannot both hold across
+       process.
+     - minor
+     - Range given at the slow corner and step at the fast one.
+     - ``trim`` bench strength figures (now); trim make target (later).
+   * - R14
+     - A 1.85 um MIM unit is below the generator's minimum, and 1-unit sections
+       cannot be common-centroid.
+     - minor
+     - 16 fF units of 2.68 um, 1-unit sections at the array's centre.
+     - split_array DRC and LVS (later).
+   * - R15
+     - The 1.2 ns control line left 0.45 ns for the phase generator.
+     - minor
+     - 1.7 ns budget with two non-overlaps.
+     - ``phase`` bench gaps and delays, ``adc`` at ss_cold (now).
+   * - S1
+     - A decision that flips at the register edge is captured as 1 by the code
+       register and as 0 by the DAC registers, giving code 255 for 128.
+     - serious
+     - ``decision`` is captured in one flip-flop. Its output is the code bit
+       and selects between two registered control words.
+     - RTL structure and ``tests/tb_control.sv`` (now). No bench yet forces a
+       metastable decision.
+   * - S2
+     - The DNL row runs without mismatch, while a part may keep 4 mV after
+       trim, which gives about 0.67 LSB.
+     - serious
+     - The gated DNL must use the worst post-trim offset from the trim bench
+       and capacitor mismatch.
+     - Model dnl row (later, listed in ``signoff/pending``).
+   * - S3
+     - No row bounds the control logic's clock-to-output, on which DAC settling
+       depends. An extra 1 ns of routed clock tree breaks b1 at ss_cold.
+     - serious
+     - Constrain clock-to-output in the flow and use the routed delay in the
+       d_cosim bench.
+     - flow_setup with output constraints (later, listed).

@@ -1,0 +1,290 @@
+# ============================================================================
+# adc_measure.tcl  codes, power and top-plate figures of a conversion run
+# ============================================================================
+
+namespace eval adc_measure {
+    variable levels 256
+}
+
+# A plain decimal number; ngspice's nan and inf are refused.
+proc adc_measure::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
+# ----------------------------------------------------------------------------
+# wave file
+# ----------------------------------------------------------------------------
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames.
+proc adc_measure::read_wave {path} {
+    if {![file readable $path]} {
+        error "no wave file $path"
+    }
+    set handle [open $path r]
+    set header [gets $handle]
+    set names {}
+    foreach name $header {
+        regsub {^v\((.*)\)$} $name {\1} name
+        lappend names $name
+    }
+    if {[llength $names] < 2} {
+        close $handle
+        error "wave file $path has no header"
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    while {[gets $handle line] >= 0} {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != [llength $names]} {
+            close $handle
+            error "wave file $path line $row has [llength $line] fields, expected [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![is_number $value]} {
+                close $handle
+                error "wave file $path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    close $handle
+    if {[llength [dict get $columns [lindex $names 0]]] < 2} {
+        error "wave file $path holds no samples"
+    }
+    return $columns
+}
+
+proc adc_measure::column {wave name} {
+    if {![dict exists $wave $name]} {
+        error "wave has no column '$name'"
+    }
+    return [dict get $wave $name]
+}
+
+# ----------------------------------------------------------------------------
+# edges and sampling
+# ----------------------------------------------------------------------------
+
+# Times where values cross threshold in the given direction (rise or fall).
+proc adc_measure::crossings {times values threshold direction} {
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $threshold && $value >= $threshold}]
+        set down [expr {$previous >= $threshold && $value < $threshold}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set share [expr {($threshold - $previous) / double($value - $previous)}]
+            lappend result [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $result
+}
+
+# Linear interpolation of values at time.
+proc adc_measure::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the record"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+proc adc_measure::max_of {values} {
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value > $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# codes
+# ----------------------------------------------------------------------------
+
+# Ideal code of a differential input against a full scale of +-vref.
+proc adc_measure::ideal_code {differential vref} {
+    variable levels
+    if {$vref <= 0} {
+        error "reference $vref is not positive"
+    }
+    set lsb [expr {2.0 * $vref / $levels}]
+    set code [expr {int(floor(($differential + $vref) / $lsb))}]
+    return [expr {min(max($code, 0), $levels - 1)}]
+}
+
+# One record per valid pulse: sampling time, input, reference, ideal code, code.
+proc adc_measure::conversions {wave} {
+    set times [column $wave time]
+    set valid [column $wave valid]
+    set sample [column $wave samp_l]
+    set high [max_of $valid]
+    if {$high <= 0} {
+        error "valid never rises"
+    }
+    set threshold [expr {$high / 2.0}]
+    set rises [crossings $times $valid $threshold rise]
+    set falls [crossings $times $valid $threshold fall]
+    set sample_ends [crossings $times $sample $threshold fall]
+    set records {}
+    foreach rise $rises {
+        set fall ""
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq ""} {
+            break
+        }
+        set instant ""
+        foreach candidate $sample_ends {
+            if {$candidate < $rise} {
+                set instant $candidate
+            }
+        }
+        if {$instant eq ""} {
+            error "valid at $rise has no sampling instant before it"
+        }
+        set middle [expr {($rise + $fall) / 2.0}]
+        set code 0
+        foreach bit {7 6 5 4 3 2 1 0} {
+            set level [value_at $times [column $wave code$bit] $middle]
+            if {$level > 0.8 * $high} {
+                set code [expr {$code | (1 << $bit)}]
+            } elseif {$level > 0.2 * $high} {
+                error "code bit $bit is $level V at $middle, neither low nor high"
+            }
+        }
+        set differential [expr {[value_at $times [column $wave src_p] $instant] - [value_at $times [column $wave src_n] $instant]}]
+        set vref [value_at $times [column $wave vref_src] $instant]
+        lappend records [list $instant $differential $vref [ideal_code $differential $vref] $code]
+    }
+    return $records
+}
+
+# Worst absolute code error over records.
+proc adc_measure::code_error {records} {
+    if {[llength $records] == 0} {
+        error "no conversion to judge"
+    }
+    set worst 0
+    foreach record $records {
+        lassign $record instant differential vref ideal code
+        set miss [expr {abs($code - $ideal)}]
+        if {$miss > $worst} {
+            set worst $miss
+        }
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------------
+# lines the deck echoes for the post script
+# ----------------------------------------------------------------------------
+
+proc adc_measure::post_lines {path} {
+    if {![file readable $path]} {
+        error "no log $path"
+    }
+    set handle [open $path r]
+    set lines {}
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^post (\S+)(.*)$} [string trim $line] -> key rest]} {
+            lappend lines [list $key {*}$rest]
+        }
+    }
+    close $handle
+    return $lines
+}
+
+proc adc_measure::numbers {line count} {
+    set values [lrange $line 1 end]
+    if {[llength $values] != $count} {
+        error "line '$line' has [llength $values] values, expected $count"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            error "line '$line': '$value' is not a number"
+        }
+    }
+    return $values
+}
+
+proc adc_measure::find_line {lines key} {
+    set found {}
+    foreach line $lines {
+        if {[lindex $line 0] eq $key} {
+            lappend found $line
+        }
+    }
+    if {[llength $found] != 1} {
+        error "expected one '$key' line, found [llength $found]"
+    }
+    return [lindex $found 0]
+}
+
+# Average power in uW delivered by vdd and vref over the window. ngspice
+# gives a supply's branch current as flowing into its positive node, so a
+# source that delivers power has a negative charge here.
+proc adc_measure::power_uw {lines} {
+    lassign [numbers [find_line $lines charge_window] 2] start stop
+    lassign [numbers [find_line $lines charge_vdd] 2] charge_vdd volts_vdd
+    lassign [numbers [find_line $lines charge_vref] 2] charge_vref volts_vref
+    if {$stop <= $start} {
+        error "charge window $start to $stop is empty"
+    }
+    set energy [expr {-($charge_vdd * $volts_vdd + $charge_vref * $volts_vref)}]
+    return [expr {1e6 * $energy / ($stop - $start)}]
+}
+
+# Lowest top-plate voltage over every section, with the section's name.
+proc adc_measure::lowest_top {lines} {
+    set lowest ""
+    set where ""
+    foreach line $lines {
+        if {[lindex $line 0] ne "top_low"} {
+            continue
+        }
+        if {[llength $line] != 3 || ![is_number [lindex $line 2]]} {
+            error "line '$line' is not 'top_low NODE VOLTS'"
+        }
+        set value [lindex $line 2]
+        if {$lowest eq "" || $value < $lowest} {
+            set lowest $value
+            set where [lindex $line 1]
+        }
+    }
+    if {$lowest eq ""} {
+        error "no top_low line"
+    }
+    return [list $lowest $where]
+}

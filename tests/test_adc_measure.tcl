@@ -1,0 +1,268 @@
+# ============================================================================
+# test_adc_measure.tcl  tests of the adc bench figures
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts adc_measure.tcl]
+
+set scratch [makeDirectory adc_measure_scratch]
+
+# ----------------------------------------------------------------------------
+# synthetic conversion record
+# ----------------------------------------------------------------------------
+
+# Writes a wave with one valid pulse per entry of codes. Each conversion's
+# input is held from 10 ns before its sampling instant (the fall of samp),
+# and another value sits on the input at the rise of samp, so a wrong edge
+# reads a wrong input.
+proc write_wave {path codes {vref 1.2} {high 1.8}} {
+    set step 0.1e-9
+    set period 120e-9
+    set lsb [expr {2.0 * $vref / 256}]
+    set handle [open $path w]
+    puts $handle "time v(clk) v(valid) v(samp_l) v(src_p) v(src_n) v(vref_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)"
+    set count [llength $codes]
+    set samples [expr {int(($count + 1) * $period / $step)}]
+    for {set index 0} {$index <= $samples} {incr index} {
+        set time [expr {$index * $step}]
+        set conversion [expr {int($time / $period)}]
+        set phase [expr {$time - $conversion * $period}]
+        set sampling [expr {$phase < 20e-9}]
+        set held [expr {$conversion < $count ? [lindex $codes $conversion] : 0}]
+        set shown [expr {$conversion >= 1 ? [lindex $codes [expr {$conversion - 1}]] : 0}]
+        set early [expr {$phase < 10e-9}]
+        set differential [expr {$early ? 0.9 : ($held + 0.5) * $lsb - $vref}]
+        set valid [expr {$conversion >= 1 && $phase >= 1e-9 && $phase < 11e-9 ? $high : 0}]
+        set line [list $time 0 $valid [expr {$sampling ? $high : 0}] \
+            [expr {0.6 + $differential / 2}] [expr {0.6 - $differential / 2}] $vref]
+        foreach bit {7 6 5 4 3 2 1 0} {
+            lappend line [expr {($shown >> $bit) & 1 ? $high : 0}]
+        }
+        puts $handle $line
+    }
+    close $handle
+}
+
+proc write_log {path lines} {
+    set handle [open $path w]
+    puts $handle "some ngspice output"
+    foreach line $lines {
+        puts $handle $line
+    }
+    close $handle
+}
+
+# ----------------------------------------------------------------------------
+# ideal code
+# ----------------------------------------------------------------------------
+
+test ideal-mid "zero input is code 128" {
+    adc_measure::ideal_code 0.0 1.2
+} 128
+
+test ideal-quarter "sign and weight of the input" {
+    list [adc_measure::ideal_code 0.6 1.2] [adc_measure::ideal_code -0.6 1.2] \
+        [adc_measure::ideal_code 0.3 1.2]
+} {192 64 160}
+
+test ideal-ends "full scale and over-range clip" {
+    set lsb [expr {2.4 / 256}]
+    list [adc_measure::ideal_code [expr {-1.2 + 0.5 * $lsb}] 1.2] \
+        [adc_measure::ideal_code [expr {1.2 - 0.5 * $lsb}] 1.2] \
+        [adc_measure::ideal_code 2.0 1.2] [adc_measure::ideal_code -2.0 1.2]
+} {0 255 255 0}
+
+test ideal-reference "full scale follows vref" {
+    adc_measure::ideal_code 0.3 0.6
+} 192
+
+test ideal-bad-reference "a zero reference fails" -body {
+    adc_measure::ideal_code 0.1 0
+} -returnCodes error -match glob -result "*not positive*"
+
+# ----------------------------------------------------------------------------
+# edges
+# ----------------------------------------------------------------------------
+
+test crossings-direction "rise and fall are told apart" {
+    set times {0 1 2 3 4 5}
+    set values {0 0 2 2 0 0}
+    list [adc_measure::crossings $times $values 1 rise] [adc_measure::crossings $times $values 1 fall]
+} {1.5 3.5}
+
+test value-at "interpolates between samples" {
+    adc_measure::value_at {0 1 2} {0 10 30} 1.5
+} 20.0
+
+test value-at-outside "a time outside the record fails" -body {
+    adc_measure::value_at {0 1 2} {0 10 30} 3
+} -returnCodes error -match glob -result "*outside*"
+
+# ----------------------------------------------------------------------------
+# conversions
+# ----------------------------------------------------------------------------
+
+test conversions-known "codes and ideal codes of a known record" {
+    set path [file join $scratch known.txt]
+    write_wave $path {5 200 17 128}
+    set records [adc_measure::conversions [adc_measure::read_wave $path]]
+    set result {}
+    foreach record $records {
+        lappend result [lindex $record 3] [lindex $record 4]
+    }
+    set result
+} {5 5 200 200 17 17 128 128}
+
+test conversions-offset-code "a code one off is seen as one off" {
+    set path [file join $scratch off.txt]
+    write_wave $path {40 41}
+    set records [adc_measure::conversions [adc_measure::read_wave $path]]
+    lset records 0 4 42
+    adc_measure::code_error $records
+} 2
+
+test conversions-mid-level-bit "a bit between the rails fails" -body {
+    set path [file join $scratch mid.txt]
+    write_wave $path {3 3} 1.2 1.8
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [split [string trim $text] \n]
+    set fixed {}
+    foreach line $lines {
+        if {[string is double -strict [lindex $line 0]]} {
+            lset line 14 0.9
+        }
+        lappend fixed $line
+    }
+    set handle [open $path w]
+    puts $handle [join $fixed \n]
+    close $handle
+    adc_measure::conversions [adc_measure::read_wave $path]
+} -returnCodes error -match glob -result "*neither low nor high*"
+
+# ----------------------------------------------------------------------------
+# worst code error
+# ----------------------------------------------------------------------------
+
+test code-error-order-a "worst first" {
+    adc_measure::code_error {{0 0 1.2 10 13} {0 0 1.2 20 21} {0 0 1.2 30 30}}
+} 3
+
+test code-error-order-b "worst last" {
+    adc_measure::code_error {{0 0 1.2 30 30} {0 0 1.2 20 21} {0 0 1.2 10 13}}
+} 3
+
+test code-error-sign "an error below the ideal code counts" {
+    list [adc_measure::code_error {{0 0 1.2 10 8} {0 0 1.2 20 21}}] \
+        [adc_measure::code_error {{0 0 1.2 20 21} {0 0 1.2 10 8}}]
+} {2 2}
+
+test code-error-empty "no record fails" -body {
+    adc_measure::code_error {}
+} -returnCodes error -match glob -result "*no conversion*"
+
+# ----------------------------------------------------------------------------
+# wave file faults
+# ----------------------------------------------------------------------------
+
+test wave-missing "a missing wave file fails" -body {
+    adc_measure::read_wave [file join $scratch absent.txt]
+} -returnCodes error -match glob -result "*no wave file*"
+
+test wave-garbled "a garbled number fails" -body {
+    adc_measure::read_wave [file join $root tests cases adc_wave_garbled.txt]
+} -returnCodes error -match glob -result "*not a number*"
+
+test wave-short-line "a short line fails" -body {
+    adc_measure::read_wave [file join $root tests cases adc_wave_short.txt]
+} -returnCodes error -match glob -result "*fields*"
+
+# ----------------------------------------------------------------------------
+# power
+# ----------------------------------------------------------------------------
+
+test power-known "delivered charge gives positive power" {
+    set lines {{charge_window 1e-6 11e-6} {charge_vdd -1e-9 1.8} {charge_vref -0.5e-9 1.2}}
+    format %.3f [adc_measure::power_uw $lines]
+} 240.000
+
+test power-order "vdd and vref are weighted by their own voltages" {
+    set lines {{charge_vref -1e-9 1.2} {charge_window 0 1e-5} {charge_vdd -1e-9 1.8}}
+    format %.3f [adc_measure::power_uw $lines]
+} 300.000
+
+test power-missing "a missing charge line fails" -body {
+    adc_measure::power_uw {{charge_window 0 1e-5} {charge_vdd -1e-9 1.8}}
+} -returnCodes error -match glob -result "*charge_vref*"
+
+test power-garbled "a garbled charge fails" -body {
+    adc_measure::power_uw {{charge_window 0 1e-5} {charge_vdd nan 1.8} {charge_vref -1e-9 1.2}}
+} -returnCodes error -match glob -result "*not a number*"
+
+test power-window "an empty window fails" -body {
+    adc_measure::power_uw {{charge_window 1e-5 1e-5} {charge_vdd -1e-9 1.8} {charge_vref -1e-9 1.2}}
+} -returnCodes error -match glob -result "*empty*"
+
+# ----------------------------------------------------------------------------
+# lowest top plate
+# ----------------------------------------------------------------------------
+
+test top-order-a "lowest first" {
+    adc_measure::lowest_top {{top_low tp0 -0.2} {top_low tp1 0.1} {charge_vdd 1 1}}
+} {-0.2 tp0}
+
+test top-order-b "lowest last" {
+    adc_measure::lowest_top {{top_low tp1 0.1} {top_low tn3 -0.2}}
+} {-0.2 tn3}
+
+test top-none "no top line fails" -body {
+    adc_measure::lowest_top {{charge_vdd 1 1}}
+} -returnCodes error -match glob -result "*no top_low*"
+
+# ----------------------------------------------------------------------------
+# post script end to end
+# ----------------------------------------------------------------------------
+
+proc run_post {folder} {
+    global root env
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root scripts adc_post.tcl] 2>@1} output]
+    return [list $status $output]
+}
+
+test post-known "figures of a known run" {
+    set folder [file join $scratch run]
+    file mkdir $folder
+    set codes {100 0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
+    write_wave [file join $folder adc_wave.txt] $codes
+    write_log [file join $folder run.log] {
+        "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
+        "post top_low tp0 0.21" "post top_low tn4 0.12"
+    }
+    lassign [run_post $folder] status output
+    list $status [regexp -inline -all {[a-z_]+ = [-0-9.]+} $output]
+} {0 {{code_error_lsb = 0} {power_uw = 240.00} {top_low_v = 0.1200}}}
+
+test post-too-few "fewer than 17 conversions fails" {
+    set folder [file join $scratch few]
+    file mkdir $folder
+    write_wave [file join $folder adc_wave.txt] {1 2 3}
+    write_log [file join $folder run.log] {
+        "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
+        "post top_low tp0 0.21"
+    }
+    lindex [run_post $folder] 0
+} 1
+
+test post-missing-wave "a missing wave fails" {
+    set folder [file join $scratch empty]
+    file mkdir $folder
+    write_log [file join $folder run.log] {}
+    lindex [run_post $folder] 0
+} 1
+
+cleanupTests
