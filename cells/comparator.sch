@@ -99,68 +99,68 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1760 0 0 {name=C11 W=2.6 L=2.6 MF=1 model
 C {devices/lab_pin.sym} 1260 1730 0 1 {name=l53 lab=dn}
 C {devices/lab_pin.sym} 1260 1790 0 1 {name=l54 lab=vss}
 T {sets trim step, bottom plate on vss} 1200 1810 0 0 0.2 0.2 {}
-T {offset trim on dp} 2000 -120 0 0 0.5 0.5 {}
+T {offset trim on dn} 2000 -120 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M11 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l55 lab=trim0}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l56 lab=dp}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l57 lab=trim0}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l55 lab=trim_node0}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l56 lab=dn}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l57 lab=trim_node0}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l58 lab=vdd}
-T {1 lvt unit, flat C with dp below 1 V} 1940 50 0 0 0.2 0.2 {}
+T {1 lvt unit, flat C with dn below 1 V} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 0 0 0 {name=M12 L=0.35 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2440 -30 0 1 {name=l59 lab=trim1}
-C {devices/lab_pin.sym} 2400 0 0 0 {name=l60 lab=dp}
-C {devices/lab_pin.sym} 2440 30 0 1 {name=l61 lab=trim1}
+C {devices/lab_pin.sym} 2440 -30 0 1 {name=l59 lab=trim_node1}
+C {devices/lab_pin.sym} 2400 0 0 0 {name=l60 lab=dn}
+C {devices/lab_pin.sym} 2440 30 0 1 {name=l61 lab=trim_node1}
 C {devices/lab_pin.sym} 2440 0 0 1 {name=l62 lab=vdd}
-T {2 lvt units, flat C with dp below 1 V} 2360 50 0 0 0.2 0.2 {}
+T {2 lvt units, flat C with dn below 1 V} 2360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 0 0 0 {name=M13 L=0.35 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2860 -30 0 1 {name=l63 lab=trim2}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l64 lab=dp}
-C {devices/lab_pin.sym} 2860 30 0 1 {name=l65 lab=trim2}
+C {devices/lab_pin.sym} 2860 -30 0 1 {name=l63 lab=trim_node2}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l64 lab=dn}
+C {devices/lab_pin.sym} 2860 30 0 1 {name=l65 lab=trim_node2}
 C {devices/lab_pin.sym} 2860 0 0 1 {name=l66 lab=vdd}
-T {4 lvt units, flat C with dp below 1 V} 2780 50 0 0 0.2 0.2 {}
+T {4 lvt units, flat C with dn below 1 V} 2780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 0 0 0 {name=M14 L=0.35 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3280 -30 0 1 {name=l67 lab=trim3}
-C {devices/lab_pin.sym} 3240 0 0 0 {name=l68 lab=dp}
-C {devices/lab_pin.sym} 3280 30 0 1 {name=l69 lab=trim3}
+C {devices/lab_pin.sym} 3280 -30 0 1 {name=l67 lab=trim_node3}
+C {devices/lab_pin.sym} 3240 0 0 0 {name=l68 lab=dn}
+C {devices/lab_pin.sym} 3280 30 0 1 {name=l69 lab=trim_node3}
 C {devices/lab_pin.sym} 3280 0 0 1 {name=l70 lab=vdd}
-T {8 lvt units, flat C with dp below 1 V} 3200 50 0 0 0.2 0.2 {}
+T {8 lvt units, flat C with dn below 1 V} 3200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 0 0 0 {name=M15 L=0.35 W=6.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3700 -30 0 1 {name=l71 lab=trim4}
-C {devices/lab_pin.sym} 3660 0 0 0 {name=l72 lab=dp}
-C {devices/lab_pin.sym} 3700 30 0 1 {name=l73 lab=trim4}
+C {devices/lab_pin.sym} 3700 -30 0 1 {name=l71 lab=trim_node4}
+C {devices/lab_pin.sym} 3660 0 0 0 {name=l72 lab=dn}
+C {devices/lab_pin.sym} 3700 30 0 1 {name=l73 lab=trim_node4}
 C {devices/lab_pin.sym} 3700 0 0 1 {name=l74 lab=vdd}
-T {16 lvt units, flat C with dp below 1 V} 3620 50 0 0 0.2 0.2 {}
-T {fixed 16 units on dn} 2000 380 0 0 0.5 0.5 {}
+T {16 lvt units, flat C with dn below 1 V} 3620 50 0 0 0.2 0.2 {}
+T {fixed copy on dp} 2000 380 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 500 0 0 {name=M16 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 470 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l76 lab=dn}
-C {devices/lab_pin.sym} 2020 530 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 2020 470 0 1 {name=l75 lab=copy_node0}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l76 lab=dp}
+C {devices/lab_pin.sym} 2020 530 0 1 {name=l77 lab=copy_node0}
 C {devices/lab_pin.sym} 2020 500 0 1 {name=l78 lab=vdd}
-T {copy of bit 0, fixed off} 1940 550 0 0 0.2 0.2 {}
+T {copy of bit 0, driven high} 1940 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2420 500 0 0 {name=M17 L=0.35 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2440 470 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 2400 500 0 0 {name=l80 lab=dn}
-C {devices/lab_pin.sym} 2440 530 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 2440 470 0 1 {name=l79 lab=copy_node1}
+C {devices/lab_pin.sym} 2400 500 0 0 {name=l80 lab=dp}
+C {devices/lab_pin.sym} 2440 530 0 1 {name=l81 lab=copy_node1}
 C {devices/lab_pin.sym} 2440 500 0 1 {name=l82 lab=vdd}
-T {copy of bit 1, fixed off} 2360 550 0 0 0.2 0.2 {}
+T {copy of bit 1, driven high} 2360 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 500 0 0 {name=M18 L=0.35 W=1.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2860 470 0 1 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 2820 500 0 0 {name=l84 lab=dn}
-C {devices/lab_pin.sym} 2860 530 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 2860 470 0 1 {name=l83 lab=copy_node2}
+C {devices/lab_pin.sym} 2820 500 0 0 {name=l84 lab=dp}
+C {devices/lab_pin.sym} 2860 530 0 1 {name=l85 lab=copy_node2}
 C {devices/lab_pin.sym} 2860 500 0 1 {name=l86 lab=vdd}
-T {copy of bit 2, fixed off} 2780 550 0 0 0.2 0.2 {}
+T {copy of bit 2, driven high} 2780 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 500 0 0 {name=M19 L=0.35 W=3.36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3280 470 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 3240 500 0 0 {name=l88 lab=dn}
-C {devices/lab_pin.sym} 3280 530 0 1 {name=l89 lab=vss}
+C {devices/lab_pin.sym} 3280 470 0 1 {name=l87 lab=copy_node3}
+C {devices/lab_pin.sym} 3240 500 0 0 {name=l88 lab=dp}
+C {devices/lab_pin.sym} 3280 530 0 1 {name=l89 lab=copy_node3}
 C {devices/lab_pin.sym} 3280 500 0 1 {name=l90 lab=vdd}
-T {copy of bit 3, fixed off} 3200 550 0 0 0.2 0.2 {}
+T {copy of bit 3, driven high} 3200 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 500 0 0 {name=M20 L=0.35 W=6.72 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3700 470 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 3660 500 0 0 {name=l92 lab=dn}
-C {devices/lab_pin.sym} 3700 530 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 3700 470 0 1 {name=l91 lab=copy_node4}
+C {devices/lab_pin.sym} 3660 500 0 0 {name=l92 lab=dp}
+C {devices/lab_pin.sym} 3700 530 0 1 {name=l93 lab=copy_node4}
 C {devices/lab_pin.sym} 3700 500 0 1 {name=l94 lab=vdd}
-T {copy of bit 4, fixed on} 3620 550 0 0 0.2 0.2 {}
+T {copy of bit 4, driven low} 3620 550 0 0 0.2 0.2 {}
 T {second stage latch} 2000 880 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 970 0 1 {name=l95 lab=s_set}
@@ -300,3 +300,111 @@ C {devices/opin.sym} -400 -40 0 0 {name=p10 lab=out}
 C {devices/opin.sym} -400 0 0 0 {name=p11 lab=out_b}
 C {devices/iopin.sym} -400 40 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -400 80 0 0 {name=p13 lab=vss}
+T {varactor drivers, equal on dp and dn} 4200 -120 0 0 0.5 0.5 {}
+T {A kit cell driving a trim pin bounced by 60 mV as dp rose, and the fixed copies on solid rails did not,} 4200 -60 0 0 0.2 0.2 {}
+T {which gave the first stage a 4 mV offset. Both groups now hang on equal local inverters.} 4200 -35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 100 0 0 {name=MDt0p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 130 0 1 {name=ld0a lab=trim_node0}
+C {devices/lab_pin.sym} 4180 100 0 0 {name=ld0b lab=trim0}
+C {devices/lab_pin.sym} 4220 70 0 1 {name=ld0c lab=vdd}
+C {devices/lab_pin.sym} 4220 100 0 1 {name=ld0d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 220 0 0 {name=MDt0n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 190 0 1 {name=ld0e lab=trim_node0}
+C {devices/lab_pin.sym} 4180 220 0 0 {name=ld0f lab=trim0}
+C {devices/lab_pin.sym} 4220 250 0 1 {name=ld0g lab=vss}
+C {devices/lab_pin.sym} 4220 220 0 1 {name=ld0h lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 500 0 0 {name=MDc0p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 530 0 1 {name=ld1a lab=copy_node0}
+C {devices/lab_pin.sym} 4180 500 0 0 {name=ld1b lab=vss}
+C {devices/lab_pin.sym} 4220 470 0 1 {name=ld1c lab=vdd}
+C {devices/lab_pin.sym} 4220 500 0 1 {name=ld1d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 620 0 0 {name=MDc0n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4220 590 0 1 {name=ld1e lab=copy_node0}
+C {devices/lab_pin.sym} 4180 620 0 0 {name=ld1f lab=vss}
+C {devices/lab_pin.sym} 4220 650 0 1 {name=ld1g lab=vss}
+C {devices/lab_pin.sym} 4220 620 0 1 {name=ld1h lab=vss}
+T {1.68/0.84, holds bit 0 within 10 mV} 4180 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 100 0 0 {name=MDt1p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 130 0 1 {name=ld2a lab=trim_node1}
+C {devices/lab_pin.sym} 4480 100 0 0 {name=ld2b lab=trim1}
+C {devices/lab_pin.sym} 4520 70 0 1 {name=ld2c lab=vdd}
+C {devices/lab_pin.sym} 4520 100 0 1 {name=ld2d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 220 0 0 {name=MDt1n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 190 0 1 {name=ld2e lab=trim_node1}
+C {devices/lab_pin.sym} 4480 220 0 0 {name=ld2f lab=trim1}
+C {devices/lab_pin.sym} 4520 250 0 1 {name=ld2g lab=vss}
+C {devices/lab_pin.sym} 4520 220 0 1 {name=ld2h lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 500 0 0 {name=MDc1p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 530 0 1 {name=ld3a lab=copy_node1}
+C {devices/lab_pin.sym} 4480 500 0 0 {name=ld3b lab=vss}
+C {devices/lab_pin.sym} 4520 470 0 1 {name=ld3c lab=vdd}
+C {devices/lab_pin.sym} 4520 500 0 1 {name=ld3d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 620 0 0 {name=MDc1n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 590 0 1 {name=ld3e lab=copy_node1}
+C {devices/lab_pin.sym} 4480 620 0 0 {name=ld3f lab=vss}
+C {devices/lab_pin.sym} 4520 650 0 1 {name=ld3g lab=vss}
+C {devices/lab_pin.sym} 4520 620 0 1 {name=ld3h lab=vss}
+T {1.68/0.84, holds bit 1 within 10 mV} 4480 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 100 0 0 {name=MDt2p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 130 0 1 {name=ld4a lab=trim_node2}
+C {devices/lab_pin.sym} 4780 100 0 0 {name=ld4b lab=trim2}
+C {devices/lab_pin.sym} 4820 70 0 1 {name=ld4c lab=vdd}
+C {devices/lab_pin.sym} 4820 100 0 1 {name=ld4d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 220 0 0 {name=MDt2n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 190 0 1 {name=ld4e lab=trim_node2}
+C {devices/lab_pin.sym} 4780 220 0 0 {name=ld4f lab=trim2}
+C {devices/lab_pin.sym} 4820 250 0 1 {name=ld4g lab=vss}
+C {devices/lab_pin.sym} 4820 220 0 1 {name=ld4h lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 500 0 0 {name=MDc2p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 530 0 1 {name=ld5a lab=copy_node2}
+C {devices/lab_pin.sym} 4780 500 0 0 {name=ld5b lab=vss}
+C {devices/lab_pin.sym} 4820 470 0 1 {name=ld5c lab=vdd}
+C {devices/lab_pin.sym} 4820 500 0 1 {name=ld5d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 620 0 0 {name=MDc2n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 590 0 1 {name=ld5e lab=copy_node2}
+C {devices/lab_pin.sym} 4780 620 0 0 {name=ld5f lab=vss}
+C {devices/lab_pin.sym} 4820 650 0 1 {name=ld5g lab=vss}
+C {devices/lab_pin.sym} 4820 620 0 1 {name=ld5h lab=vss}
+T {1.68/0.84, holds bit 2 within 10 mV} 4780 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 100 0 0 {name=MDt3p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 130 0 1 {name=ld6a lab=trim_node3}
+C {devices/lab_pin.sym} 5080 100 0 0 {name=ld6b lab=trim3}
+C {devices/lab_pin.sym} 5120 70 0 1 {name=ld6c lab=vdd}
+C {devices/lab_pin.sym} 5120 100 0 1 {name=ld6d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 220 0 0 {name=MDt3n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 190 0 1 {name=ld6e lab=trim_node3}
+C {devices/lab_pin.sym} 5080 220 0 0 {name=ld6f lab=trim3}
+C {devices/lab_pin.sym} 5120 250 0 1 {name=ld6g lab=vss}
+C {devices/lab_pin.sym} 5120 220 0 1 {name=ld6h lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 500 0 0 {name=MDc3p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 530 0 1 {name=ld7a lab=copy_node3}
+C {devices/lab_pin.sym} 5080 500 0 0 {name=ld7b lab=vss}
+C {devices/lab_pin.sym} 5120 470 0 1 {name=ld7c lab=vdd}
+C {devices/lab_pin.sym} 5120 500 0 1 {name=ld7d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5100 620 0 0 {name=MDc3n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5120 590 0 1 {name=ld7e lab=copy_node3}
+C {devices/lab_pin.sym} 5080 620 0 0 {name=ld7f lab=vss}
+C {devices/lab_pin.sym} 5120 650 0 1 {name=ld7g lab=vss}
+C {devices/lab_pin.sym} 5120 620 0 1 {name=ld7h lab=vss}
+T {1.68/0.84, holds bit 3 within 10 mV} 5080 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 100 0 0 {name=MDt4p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 130 0 1 {name=ld8a lab=trim_node4}
+C {devices/lab_pin.sym} 5380 100 0 0 {name=ld8b lab=trim4}
+C {devices/lab_pin.sym} 5420 70 0 1 {name=ld8c lab=vdd}
+C {devices/lab_pin.sym} 5420 100 0 1 {name=ld8d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 220 0 0 {name=MDt4n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 190 0 1 {name=ld8e lab=trim_node4}
+C {devices/lab_pin.sym} 5380 220 0 0 {name=ld8f lab=trim4}
+C {devices/lab_pin.sym} 5420 250 0 1 {name=ld8g lab=vss}
+C {devices/lab_pin.sym} 5420 220 0 1 {name=ld8h lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 500 0 0 {name=MDc4p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 530 0 1 {name=ld9a lab=copy_node4}
+C {devices/lab_pin.sym} 5380 500 0 0 {name=ld9b lab=vdd}
+C {devices/lab_pin.sym} 5420 470 0 1 {name=ld9c lab=vdd}
+C {devices/lab_pin.sym} 5420 500 0 1 {name=ld9d lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 620 0 0 {name=MDc4n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 590 0 1 {name=ld9e lab=copy_node4}
+C {devices/lab_pin.sym} 5380 620 0 0 {name=ld9f lab=vdd}
+C {devices/lab_pin.sym} 5420 650 0 1 {name=ld9g lab=vss}
+C {devices/lab_pin.sym} 5420 620 0 1 {name=ld9h lab=vss}
+T {1.68/0.84, holds bit 4 within 10 mV} 5380 300 0 0 0.2 0.2 {}

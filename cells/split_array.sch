@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {split_array.sch  both sides of the split capacitor DAC} -800 -1400 0 0 0.2 0.2 {}
+T {=======================================================
+split_array.sch  both sides of the split capacitor DAC
+=======================================================} -800 -1440 0 0 0.3 0.3 {}
 T {unit capacitors, 16 fF each} -800 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -800 -1200 0 0 {name=Cp0[3:0] W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -800 -1230 0 1 {name=l3 lab=tp0}
@@ -295,43 +297,45 @@ C {devices/lab_pin.sym} 2300 -970 0 1 {name=l287 lab=vss}
 C {devices/capa.sym} 2350 -1000 0 0 {name=Ctn15 value=0.3f}
 C {devices/lab_pin.sym} 2350 -1030 0 1 {name=l289 lab=tn15}
 C {devices/lab_pin.sym} 2350 -970 0 1 {name=l290 lab=vss}
-T {section switches a unit: n 0.42/0.15, p 0.84/0.35 (shortest lvt p); 16 fF settles in 0.1 ns, small junctions on the fine node} -800 -830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -750 0 0 {name=MNp0 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {section switches: n 0.42/0.15 on 1 and 2 units, 0.84 nf 2 on 4; p 0.84/0.35 nf 2 a unit.
+Settling near 0.5 V rides on the nfet, the pfet carries the bus above 1 V.
+Folded drains halve the junction on the fine node} -800 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -750 0 0 {name=MNp0 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -780 -780 0 1 {name=l293 lab=x_p}
 C {devices/lab_pin.sym} -820 -750 0 0 {name=l294 lab=sec_g0}
 C {devices/lab_pin.sym} -780 -720 0 1 {name=l295 lab=tp0}
 C {devices/lab_pin.sym} -780 -750 0 1 {name=l296 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -630 0 0 {name=MPp0 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -630 0 0 {name=MPp0 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -780 -600 0 1 {name=l298 lab=x_p}
 C {devices/lab_pin.sym} -820 -630 0 0 {name=l299 lab=sec_gb0}
 C {devices/lab_pin.sym} -780 -660 0 1 {name=l300 lab=tp0}
 C {devices/lab_pin.sym} -780 -630 0 1 {name=l301 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -750 0 0 {name=MNp1 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -750 0 0 {name=MNp1 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -680 -780 0 1 {name=l303 lab=x_p}
 C {devices/lab_pin.sym} -720 -750 0 0 {name=l304 lab=sec_g1}
 C {devices/lab_pin.sym} -680 -720 0 1 {name=l305 lab=tp1}
 C {devices/lab_pin.sym} -680 -750 0 1 {name=l306 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -630 0 0 {name=MPp1 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -630 0 0 {name=MPp1 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -680 -600 0 1 {name=l308 lab=x_p}
 C {devices/lab_pin.sym} -720 -630 0 0 {name=l309 lab=sec_gb1}
 C {devices/lab_pin.sym} -680 -660 0 1 {name=l310 lab=tp1}
 C {devices/lab_pin.sym} -680 -630 0 1 {name=l311 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -750 0 0 {name=MNp2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -750 0 0 {name=MNp2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 -780 0 1 {name=l313 lab=x_p}
 C {devices/lab_pin.sym} -620 -750 0 0 {name=l314 lab=sec_g2}
 C {devices/lab_pin.sym} -580 -720 0 1 {name=l315 lab=tp2}
 C {devices/lab_pin.sym} -580 -750 0 1 {name=l316 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -630 0 0 {name=MPp2 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -630 0 0 {name=MPp2 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -580 -600 0 1 {name=l318 lab=x_p}
 C {devices/lab_pin.sym} -620 -630 0 0 {name=l319 lab=sec_gb2}
 C {devices/lab_pin.sym} -580 -660 0 1 {name=l320 lab=tp2}
 C {devices/lab_pin.sym} -580 -630 0 1 {name=l321 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -750 0 0 {name=MNp3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -750 0 0 {name=MNp3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -780 0 1 {name=l323 lab=x_p}
 C {devices/lab_pin.sym} -520 -750 0 0 {name=l324 lab=sec_g3}
 C {devices/lab_pin.sym} -480 -720 0 1 {name=l325 lab=tp3}
 C {devices/lab_pin.sym} -480 -750 0 1 {name=l326 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -630 0 0 {name=MPp3 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -630 0 0 {name=MPp3 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -600 0 1 {name=l328 lab=x_p}
 C {devices/lab_pin.sym} -520 -630 0 0 {name=l329 lab=sec_gb3}
 C {devices/lab_pin.sym} -480 -660 0 1 {name=l330 lab=tp3}
@@ -341,7 +345,7 @@ C {devices/lab_pin.sym} -380 -780 0 1 {name=l333 lab=x_p}
 C {devices/lab_pin.sym} -420 -750 0 0 {name=l334 lab=sec_g4}
 C {devices/lab_pin.sym} -380 -720 0 1 {name=l335 lab=tp4}
 C {devices/lab_pin.sym} -380 -750 0 1 {name=l336 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -630 0 0 {name=MPp4 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -630 0 0 {name=MPp4 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -380 -600 0 1 {name=l338 lab=x_p}
 C {devices/lab_pin.sym} -420 -630 0 0 {name=l339 lab=sec_gb4}
 C {devices/lab_pin.sym} -380 -660 0 1 {name=l340 lab=tp4}
@@ -351,7 +355,7 @@ C {devices/lab_pin.sym} -280 -780 0 1 {name=l343 lab=x_p}
 C {devices/lab_pin.sym} -320 -750 0 0 {name=l344 lab=sec_g5}
 C {devices/lab_pin.sym} -280 -720 0 1 {name=l345 lab=tp5}
 C {devices/lab_pin.sym} -280 -750 0 1 {name=l346 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -630 0 0 {name=MPp5 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -630 0 0 {name=MPp5 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -280 -600 0 1 {name=l348 lab=x_p}
 C {devices/lab_pin.sym} -320 -630 0 0 {name=l349 lab=sec_gb5}
 C {devices/lab_pin.sym} -280 -660 0 1 {name=l350 lab=tp5}
@@ -361,7 +365,7 @@ C {devices/lab_pin.sym} -180 -780 0 1 {name=l353 lab=x_p}
 C {devices/lab_pin.sym} -220 -750 0 0 {name=l354 lab=sec_g6}
 C {devices/lab_pin.sym} -180 -720 0 1 {name=l355 lab=tp6}
 C {devices/lab_pin.sym} -180 -750 0 1 {name=l356 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -630 0 0 {name=MPp6 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -630 0 0 {name=MPp6 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -600 0 1 {name=l358 lab=x_p}
 C {devices/lab_pin.sym} -220 -630 0 0 {name=l359 lab=sec_gb6}
 C {devices/lab_pin.sym} -180 -660 0 1 {name=l360 lab=tp6}
@@ -371,47 +375,47 @@ C {devices/lab_pin.sym} -80 -780 0 1 {name=l363 lab=x_p}
 C {devices/lab_pin.sym} -120 -750 0 0 {name=l364 lab=sec_g7}
 C {devices/lab_pin.sym} -80 -720 0 1 {name=l365 lab=tp7}
 C {devices/lab_pin.sym} -80 -750 0 1 {name=l366 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -630 0 0 {name=MPp7 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -630 0 0 {name=MPp7 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -600 0 1 {name=l368 lab=x_p}
 C {devices/lab_pin.sym} -120 -630 0 0 {name=l369 lab=sec_gb7}
 C {devices/lab_pin.sym} -80 -660 0 1 {name=l370 lab=tp7}
 C {devices/lab_pin.sym} -80 -630 0 1 {name=l371 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -750 0 0 {name=MNp8 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -750 0 0 {name=MNp8 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -780 0 1 {name=l373 lab=y_p}
 C {devices/lab_pin.sym} -20 -750 0 0 {name=l374 lab=sec_g8}
 C {devices/lab_pin.sym} 20 -720 0 1 {name=l375 lab=tp8}
 C {devices/lab_pin.sym} 20 -750 0 1 {name=l376 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -630 0 0 {name=MPp8 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -630 0 0 {name=MPp8 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l378 lab=y_p}
 C {devices/lab_pin.sym} -20 -630 0 0 {name=l379 lab=sec_gb8}
 C {devices/lab_pin.sym} 20 -660 0 1 {name=l380 lab=tp8}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l381 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -750 0 0 {name=MNp9 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -750 0 0 {name=MNp9 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -780 0 1 {name=l383 lab=y_p}
 C {devices/lab_pin.sym} 80 -750 0 0 {name=l384 lab=sec_g9}
 C {devices/lab_pin.sym} 120 -720 0 1 {name=l385 lab=tp9}
 C {devices/lab_pin.sym} 120 -750 0 1 {name=l386 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -630 0 0 {name=MPp9 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -630 0 0 {name=MPp9 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -600 0 1 {name=l388 lab=y_p}
 C {devices/lab_pin.sym} 80 -630 0 0 {name=l389 lab=sec_gb9}
 C {devices/lab_pin.sym} 120 -660 0 1 {name=l390 lab=tp9}
 C {devices/lab_pin.sym} 120 -630 0 1 {name=l391 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -750 0 0 {name=MNp10 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -750 0 0 {name=MNp10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -780 0 1 {name=l393 lab=y_p}
 C {devices/lab_pin.sym} 180 -750 0 0 {name=l394 lab=sec_g10}
 C {devices/lab_pin.sym} 220 -720 0 1 {name=l395 lab=tp10}
 C {devices/lab_pin.sym} 220 -750 0 1 {name=l396 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -630 0 0 {name=MPp10 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -630 0 0 {name=MPp10 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=l398 lab=y_p}
 C {devices/lab_pin.sym} 180 -630 0 0 {name=l399 lab=sec_gb10}
 C {devices/lab_pin.sym} 220 -660 0 1 {name=l400 lab=tp10}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=l401 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -750 0 0 {name=MNp11 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -750 0 0 {name=MNp11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -780 0 1 {name=l403 lab=y_p}
 C {devices/lab_pin.sym} 280 -750 0 0 {name=l404 lab=sec_g11}
 C {devices/lab_pin.sym} 320 -720 0 1 {name=l405 lab=tp11}
 C {devices/lab_pin.sym} 320 -750 0 1 {name=l406 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -630 0 0 {name=MPp11 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -630 0 0 {name=MPp11 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l408 lab=y_p}
 C {devices/lab_pin.sym} 280 -630 0 0 {name=l409 lab=sec_gb11}
 C {devices/lab_pin.sym} 320 -660 0 1 {name=l410 lab=tp11}
@@ -421,7 +425,7 @@ C {devices/lab_pin.sym} 420 -780 0 1 {name=l413 lab=y_p}
 C {devices/lab_pin.sym} 380 -750 0 0 {name=l414 lab=sec_g12}
 C {devices/lab_pin.sym} 420 -720 0 1 {name=l415 lab=tp12}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l416 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -630 0 0 {name=MPp12 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -630 0 0 {name=MPp12 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l418 lab=y_p}
 C {devices/lab_pin.sym} 380 -630 0 0 {name=l419 lab=sec_gb12}
 C {devices/lab_pin.sym} 420 -660 0 1 {name=l420 lab=tp12}
@@ -431,7 +435,7 @@ C {devices/lab_pin.sym} 520 -780 0 1 {name=l423 lab=y_p}
 C {devices/lab_pin.sym} 480 -750 0 0 {name=l424 lab=sec_g13}
 C {devices/lab_pin.sym} 520 -720 0 1 {name=l425 lab=tp13}
 C {devices/lab_pin.sym} 520 -750 0 1 {name=l426 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -630 0 0 {name=MPp13 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -630 0 0 {name=MPp13 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -600 0 1 {name=l428 lab=y_p}
 C {devices/lab_pin.sym} 480 -630 0 0 {name=l429 lab=sec_gb13}
 C {devices/lab_pin.sym} 520 -660 0 1 {name=l430 lab=tp13}
@@ -441,7 +445,7 @@ C {devices/lab_pin.sym} 620 -780 0 1 {name=l433 lab=y_p}
 C {devices/lab_pin.sym} 580 -750 0 0 {name=l434 lab=sec_g14}
 C {devices/lab_pin.sym} 620 -720 0 1 {name=l435 lab=tp14}
 C {devices/lab_pin.sym} 620 -750 0 1 {name=l436 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -630 0 0 {name=MPp14 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -630 0 0 {name=MPp14 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l438 lab=y_p}
 C {devices/lab_pin.sym} 580 -630 0 0 {name=l439 lab=sec_gb14}
 C {devices/lab_pin.sym} 620 -660 0 1 {name=l440 lab=tp14}
@@ -451,47 +455,47 @@ C {devices/lab_pin.sym} 720 -780 0 1 {name=l443 lab=y_p}
 C {devices/lab_pin.sym} 680 -750 0 0 {name=l444 lab=sec_g15}
 C {devices/lab_pin.sym} 720 -720 0 1 {name=l445 lab=tp15}
 C {devices/lab_pin.sym} 720 -750 0 1 {name=l446 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -630 0 0 {name=MPp15 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -630 0 0 {name=MPp15 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -600 0 1 {name=l448 lab=y_p}
 C {devices/lab_pin.sym} 680 -630 0 0 {name=l449 lab=sec_gb15}
 C {devices/lab_pin.sym} 720 -660 0 1 {name=l450 lab=tp15}
 C {devices/lab_pin.sym} 720 -630 0 1 {name=l451 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -750 0 0 {name=MNn0 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -750 0 0 {name=MNn0 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -780 0 1 {name=l453 lab=x_n}
 C {devices/lab_pin.sym} 780 -750 0 0 {name=l454 lab=sec_g0}
 C {devices/lab_pin.sym} 820 -720 0 1 {name=l455 lab=tn0}
 C {devices/lab_pin.sym} 820 -750 0 1 {name=l456 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -630 0 0 {name=MPn0 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -630 0 0 {name=MPn0 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l458 lab=x_n}
 C {devices/lab_pin.sym} 780 -630 0 0 {name=l459 lab=sec_gb0}
 C {devices/lab_pin.sym} 820 -660 0 1 {name=l460 lab=tn0}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l461 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -750 0 0 {name=MNn1 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -750 0 0 {name=MNn1 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -780 0 1 {name=l463 lab=x_n}
 C {devices/lab_pin.sym} 880 -750 0 0 {name=l464 lab=sec_g1}
 C {devices/lab_pin.sym} 920 -720 0 1 {name=l465 lab=tn1}
 C {devices/lab_pin.sym} 920 -750 0 1 {name=l466 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -630 0 0 {name=MPn1 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -630 0 0 {name=MPn1 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l468 lab=x_n}
 C {devices/lab_pin.sym} 880 -630 0 0 {name=l469 lab=sec_gb1}
 C {devices/lab_pin.sym} 920 -660 0 1 {name=l470 lab=tn1}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l471 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -750 0 0 {name=MNn2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -750 0 0 {name=MNn2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -780 0 1 {name=l473 lab=x_n}
 C {devices/lab_pin.sym} 980 -750 0 0 {name=l474 lab=sec_g2}
 C {devices/lab_pin.sym} 1020 -720 0 1 {name=l475 lab=tn2}
 C {devices/lab_pin.sym} 1020 -750 0 1 {name=l476 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -630 0 0 {name=MPn2 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -630 0 0 {name=MPn2 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=l478 lab=x_n}
 C {devices/lab_pin.sym} 980 -630 0 0 {name=l479 lab=sec_gb2}
 C {devices/lab_pin.sym} 1020 -660 0 1 {name=l480 lab=tn2}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=l481 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -750 0 0 {name=MNn3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -750 0 0 {name=MNn3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -780 0 1 {name=l483 lab=x_n}
 C {devices/lab_pin.sym} 1080 -750 0 0 {name=l484 lab=sec_g3}
 C {devices/lab_pin.sym} 1120 -720 0 1 {name=l485 lab=tn3}
 C {devices/lab_pin.sym} 1120 -750 0 1 {name=l486 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -630 0 0 {name=MPn3 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -630 0 0 {name=MPn3 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l488 lab=x_n}
 C {devices/lab_pin.sym} 1080 -630 0 0 {name=l489 lab=sec_gb3}
 C {devices/lab_pin.sym} 1120 -660 0 1 {name=l490 lab=tn3}
@@ -501,7 +505,7 @@ C {devices/lab_pin.sym} 1220 -780 0 1 {name=l493 lab=x_n}
 C {devices/lab_pin.sym} 1180 -750 0 0 {name=l494 lab=sec_g4}
 C {devices/lab_pin.sym} 1220 -720 0 1 {name=l495 lab=tn4}
 C {devices/lab_pin.sym} 1220 -750 0 1 {name=l496 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -630 0 0 {name=MPn4 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -630 0 0 {name=MPn4 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l498 lab=x_n}
 C {devices/lab_pin.sym} 1180 -630 0 0 {name=l499 lab=sec_gb4}
 C {devices/lab_pin.sym} 1220 -660 0 1 {name=l500 lab=tn4}
@@ -511,7 +515,7 @@ C {devices/lab_pin.sym} 1320 -780 0 1 {name=l503 lab=x_n}
 C {devices/lab_pin.sym} 1280 -750 0 0 {name=l504 lab=sec_g5}
 C {devices/lab_pin.sym} 1320 -720 0 1 {name=l505 lab=tn5}
 C {devices/lab_pin.sym} 1320 -750 0 1 {name=l506 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -630 0 0 {name=MPn5 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -630 0 0 {name=MPn5 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l508 lab=x_n}
 C {devices/lab_pin.sym} 1280 -630 0 0 {name=l509 lab=sec_gb5}
 C {devices/lab_pin.sym} 1320 -660 0 1 {name=l510 lab=tn5}
@@ -521,7 +525,7 @@ C {devices/lab_pin.sym} 1420 -780 0 1 {name=l513 lab=x_n}
 C {devices/lab_pin.sym} 1380 -750 0 0 {name=l514 lab=sec_g6}
 C {devices/lab_pin.sym} 1420 -720 0 1 {name=l515 lab=tn6}
 C {devices/lab_pin.sym} 1420 -750 0 1 {name=l516 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -630 0 0 {name=MPn6 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -630 0 0 {name=MPn6 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=l518 lab=x_n}
 C {devices/lab_pin.sym} 1380 -630 0 0 {name=l519 lab=sec_gb6}
 C {devices/lab_pin.sym} 1420 -660 0 1 {name=l520 lab=tn6}
@@ -531,47 +535,47 @@ C {devices/lab_pin.sym} 1520 -780 0 1 {name=l523 lab=x_n}
 C {devices/lab_pin.sym} 1480 -750 0 0 {name=l524 lab=sec_g7}
 C {devices/lab_pin.sym} 1520 -720 0 1 {name=l525 lab=tn7}
 C {devices/lab_pin.sym} 1520 -750 0 1 {name=l526 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -630 0 0 {name=MPn7 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -630 0 0 {name=MPn7 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l528 lab=x_n}
 C {devices/lab_pin.sym} 1480 -630 0 0 {name=l529 lab=sec_gb7}
 C {devices/lab_pin.sym} 1520 -660 0 1 {name=l530 lab=tn7}
 C {devices/lab_pin.sym} 1520 -630 0 1 {name=l531 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -750 0 0 {name=MNn8 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -750 0 0 {name=MNn8 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -780 0 1 {name=l533 lab=y_n}
 C {devices/lab_pin.sym} 1580 -750 0 0 {name=l534 lab=sec_g8}
 C {devices/lab_pin.sym} 1620 -720 0 1 {name=l535 lab=tn8}
 C {devices/lab_pin.sym} 1620 -750 0 1 {name=l536 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -630 0 0 {name=MPn8 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -630 0 0 {name=MPn8 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=l538 lab=y_n}
 C {devices/lab_pin.sym} 1580 -630 0 0 {name=l539 lab=sec_gb8}
 C {devices/lab_pin.sym} 1620 -660 0 1 {name=l540 lab=tn8}
 C {devices/lab_pin.sym} 1620 -630 0 1 {name=l541 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -750 0 0 {name=MNn9 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -750 0 0 {name=MNn9 L=0.15 W=0.84 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -780 0 1 {name=l543 lab=y_n}
 C {devices/lab_pin.sym} 1680 -750 0 0 {name=l544 lab=sec_g9}
 C {devices/lab_pin.sym} 1720 -720 0 1 {name=l545 lab=tn9}
 C {devices/lab_pin.sym} 1720 -750 0 1 {name=l546 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -630 0 0 {name=MPn9 L=0.35 W=3.36 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -630 0 0 {name=MPn9 L=0.35 W=3.36 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -600 0 1 {name=l548 lab=y_n}
 C {devices/lab_pin.sym} 1680 -630 0 0 {name=l549 lab=sec_gb9}
 C {devices/lab_pin.sym} 1720 -660 0 1 {name=l550 lab=tn9}
 C {devices/lab_pin.sym} 1720 -630 0 1 {name=l551 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -750 0 0 {name=MNn10 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -750 0 0 {name=MNn10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -780 0 1 {name=l553 lab=y_n}
 C {devices/lab_pin.sym} 1780 -750 0 0 {name=l554 lab=sec_g10}
 C {devices/lab_pin.sym} 1820 -720 0 1 {name=l555 lab=tn10}
 C {devices/lab_pin.sym} 1820 -750 0 1 {name=l556 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -630 0 0 {name=MPn10 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -630 0 0 {name=MPn10 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l558 lab=y_n}
 C {devices/lab_pin.sym} 1780 -630 0 0 {name=l559 lab=sec_gb10}
 C {devices/lab_pin.sym} 1820 -660 0 1 {name=l560 lab=tn10}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l561 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -750 0 0 {name=MNn11 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -750 0 0 {name=MNn11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -780 0 1 {name=l563 lab=y_n}
 C {devices/lab_pin.sym} 1880 -750 0 0 {name=l564 lab=sec_g11}
 C {devices/lab_pin.sym} 1920 -720 0 1 {name=l565 lab=tn11}
 C {devices/lab_pin.sym} 1920 -750 0 1 {name=l566 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -630 0 0 {name=MPn11 L=0.35 W=1.68 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -630 0 0 {name=MPn11 L=0.35 W=1.68 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -600 0 1 {name=l568 lab=y_n}
 C {devices/lab_pin.sym} 1880 -630 0 0 {name=l569 lab=sec_gb11}
 C {devices/lab_pin.sym} 1920 -660 0 1 {name=l570 lab=tn11}
@@ -581,7 +585,7 @@ C {devices/lab_pin.sym} 2020 -780 0 1 {name=l573 lab=y_n}
 C {devices/lab_pin.sym} 1980 -750 0 0 {name=l574 lab=sec_g12}
 C {devices/lab_pin.sym} 2020 -720 0 1 {name=l575 lab=tn12}
 C {devices/lab_pin.sym} 2020 -750 0 1 {name=l576 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -630 0 0 {name=MPn12 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -630 0 0 {name=MPn12 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -600 0 1 {name=l578 lab=y_n}
 C {devices/lab_pin.sym} 1980 -630 0 0 {name=l579 lab=sec_gb12}
 C {devices/lab_pin.sym} 2020 -660 0 1 {name=l580 lab=tn12}
@@ -591,7 +595,7 @@ C {devices/lab_pin.sym} 2120 -780 0 1 {name=l583 lab=y_n}
 C {devices/lab_pin.sym} 2080 -750 0 0 {name=l584 lab=sec_g13}
 C {devices/lab_pin.sym} 2120 -720 0 1 {name=l585 lab=tn13}
 C {devices/lab_pin.sym} 2120 -750 0 1 {name=l586 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -630 0 0 {name=MPn13 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -630 0 0 {name=MPn13 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -600 0 1 {name=l588 lab=y_n}
 C {devices/lab_pin.sym} 2080 -630 0 0 {name=l589 lab=sec_gb13}
 C {devices/lab_pin.sym} 2120 -660 0 1 {name=l590 lab=tn13}
@@ -601,7 +605,7 @@ C {devices/lab_pin.sym} 2220 -780 0 1 {name=l593 lab=y_n}
 C {devices/lab_pin.sym} 2180 -750 0 0 {name=l594 lab=sec_g14}
 C {devices/lab_pin.sym} 2220 -720 0 1 {name=l595 lab=tn14}
 C {devices/lab_pin.sym} 2220 -750 0 1 {name=l596 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -630 0 0 {name=MPn14 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -630 0 0 {name=MPn14 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -600 0 1 {name=l598 lab=y_n}
 C {devices/lab_pin.sym} 2180 -630 0 0 {name=l599 lab=sec_gb14}
 C {devices/lab_pin.sym} 2220 -660 0 1 {name=l600 lab=tn14}
@@ -611,30 +615,30 @@ C {devices/lab_pin.sym} 2320 -780 0 1 {name=l603 lab=y_n}
 C {devices/lab_pin.sym} 2280 -750 0 0 {name=l604 lab=sec_g15}
 C {devices/lab_pin.sym} 2320 -720 0 1 {name=l605 lab=tn15}
 C {devices/lab_pin.sym} 2320 -750 0 1 {name=l606 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -630 0 0 {name=MPn15 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -630 0 0 {name=MPn15 L=0.35 W=0.84 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -600 0 1 {name=l608 lab=y_n}
 C {devices/lab_pin.sym} 2280 -630 0 0 {name=l609 lab=sec_gb15}
 C {devices/lab_pin.sym} 2320 -660 0 1 {name=l610 lab=tn15}
 C {devices/lab_pin.sym} 2320 -630 0 1 {name=l611 lab=vdd}
-T {S, carries half the array's redistribution charge} -800 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -400 0 0 {name=MSN[1:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {S, minimum: both SCAs step alike, so it carries only the X/Y imbalance} -800 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 -400 0 0 {name=MSN[1:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -780 -430 0 1 {name=l614 lab=x_p,x_n}
 C {devices/lab_pin.sym} -820 -400 0 0 {name=l615 lab=s_g}
 C {devices/lab_pin.sym} -780 -370 0 1 {name=l616 lab=y_p,y_n}
 C {devices/lab_pin.sym} -780 -400 0 1 {name=l617 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MSP[1:0] L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=MSP[1:0] L=0.35 W=1.26 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -680 -370 0 1 {name=l619 lab=x_p,x_n}
 C {devices/lab_pin.sym} -720 -400 0 0 {name=l620 lab=s_gb}
 C {devices/lab_pin.sym} -680 -430 0 1 {name=l621 lab=y_p,y_n}
 C {devices/lab_pin.sym} -680 -400 0 1 {name=l622 lab=vdd}
-T {vcm switches, 512 fF a side to vcm in 0.3 ns with two in parallel} -500 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -400 0 0 {name=MV[3:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {vcm switches, 512 fF a side to vcm in 0.3 ns with two in parallel; nf 2 puts the small drain on the bus} -500 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -400 0 0 {name=MV[3:0] L=0.15 W=1.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -480 -430 0 1 {name=l625 lab=x_p,x_n,y_p,y_n}
 C {devices/lab_pin.sym} -520 -400 0 0 {name=l626 lab=vcm_g}
 C {devices/lab_pin.sym} -480 -370 0 1 {name=l627 lab=vcm,vcm,vcm,vcm}
 C {devices/lab_pin.sym} -480 -400 0 1 {name=l628 lab=vss}
-T {P-N bus short, equalizes in cycle 7} -200 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -400 0 0 {name=MQ[1:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {P-N bus short, minimum: equalizes only the bus parasitics in cycle 7} -200 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -400 0 0 {name=MQ[1:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -430 0 1 {name=l631 lab=x_p,y_p}
 C {devices/lab_pin.sym} -220 -400 0 0 {name=l632 lab=short_g}
 C {devices/lab_pin.sym} -180 -370 0 1 {name=l633 lab=x_n,y_n}
@@ -668,11 +672,11 @@ C {devices/lab_pin.sym} 420 -330 0 1 {name=l660 lab=rep_dp,rep_dn}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l661 lab=vdd}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l662 lab=vss,vss}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l663 lab=vss}
-T {bus wiring, est.} -800 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} -800 -200 0 0 {name=Cwx[1:0] value=5f}
+T {bus wiring, est.: 37 um along the switch row of a 10 x 10 site array, 0.1 fF/um} -800 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} -800 -200 0 0 {name=Cwx[1:0] value=4f}
 C {devices/lab_pin.sym} -800 -230 0 1 {name=l666 lab=x_p,x_n}
 C {devices/lab_pin.sym} -800 -170 0 1 {name=l667 lab=vss}
-C {devices/capa.sym} -700 -200 0 0 {name=Cwy[1:0] value=5f}
+C {devices/capa.sym} -700 -200 0 0 {name=Cwy[1:0] value=4f}
 C {devices/lab_pin.sym} -700 -230 0 1 {name=l669 lab=y_p,y_n}
 C {devices/lab_pin.sym} -700 -170 0 1 {name=l670 lab=vss}
 C {devices/iopin.sym} -1200 0 0 0 {name=p0 lab=bp0}

@@ -131,8 +131,9 @@ The following table lists each failing case with its severity and cover.
      - serious
      - ``decision`` is captured in one flip-flop. Its output is the code bit
        and selects between two registered control words.
-     - RTL structure and ``tests/tb_control.sv`` (now). No bench yet forces a
-       metastable decision.
+     - ``tests/test_decision_capture.tcl`` checks after synthesis that
+       ``decision`` feeds one flip-flop only, and ``tests/tb_control.sv``
+       checks the control word (now). No bench forces a metastable decision.
    * - S2
      - The DNL row runs without mismatch, while a part may keep 4 mV after
        trim, which gives about 0.67 LSB.
