@@ -48,61 +48,8 @@ Xload_n out_b vss vss vdd vdd decision_b sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 tran 5p 74.8n
-
-* ----------------------------------------------------------------------------
-* Decision times
-* ----------------------------------------------------------------------------
-* Odd decisions see -1 mV and even ones +1 mV. Decision 0 only sets the latch.
-let half = mean(v(vdd)) / 2
-let wrong = 0
-let worst_positive = 0
-let worst_negative = 0
-let previous_high = 1
-let k = 0
-while k lt 7
-  let edge = k + 1
-  meas tran clock_edge when v(comp_clk)=$&half rise=$&edge
-  let sample_time = clock_edge + 5e-9
-  meas tran out_end find v(out) at=$&sample_time
-  let positive = (k % 2) eq 0
-  let high = out_end gt half
-  if high ne positive
-    let wrong = wrong + 1
-  end
-  if k gt 0 and high eq positive and previous_high ne high
-    if positive
-      meas tran out_cross when v(out)=$&half rise=1 td=$&clock_edge
-    else
-      meas tran out_cross when v(out)=$&half fall=1 td=$&clock_edge
-    end
-    let delay = (out_cross - clock_edge) * 1e9
-    if positive
-      if delay gt worst_positive
-        let worst_positive = delay
-      end
-    else
-      if delay gt worst_negative
-        let worst_negative = delay
-      end
-    end
-  end
-  let previous_high = high
-  let k = k + 1
-end
-
-* results
-echo "wrong_decisions = $&wrong"
-if wrong eq 0
-  let worst = worst_positive
-  if worst_negative gt worst
-    let worst = worst_negative
-  end
-  echo "decision_positive_ns = $&worst_positive"
-  echo "decision_negative_ns = $&worst_negative"
-  echo "decision_ns = $&worst"
-else
-  echo "a decision had the wrong sign, so no decision time is given"
-end
 .endc
+
+.include benches/comparator_measure.inc
 
 .end
