@@ -1,0 +1,37 @@
+# Attempts on the fine node and the sampler
+
+## 1 Fine-node capacitance
+
+The fixed capacitance of the fine node (x_p with bus Y joined through S) started at 49.2 fF at tt, 50.1 fF at ss_cold and 51.1 fF at ff_hot, against a limit of 32 fF. Removing one device group at a time from the fine_node deck at tt showed where it came from: the section switches gave 20.8 fF, the bus wiring 10 fF, the S nfet 5.0 fF, the S pfet 4.7 fF, the `vcm` switches 2.7 fF and the P-N short 1.4 fF. The comparator in reset adds almost nothing.
+
+Every attempt was checked with the fine_node bench and with a short conversion of three inputs at ss_cold. The settling figure is the difference between x_p - x_n at the falling clock edge, where the decision starts, and its value 2 ns after the next rising edge. The worst case is given both over all coarse steps and over steps whose differential is below 150 mV, which are the ones a decision can depend on. The starting point settled to 0.97 mV and 0.11 mV. The attempts are listed in the following table, with the capacitance at tt, ss_cold and ff_hot in fF.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Settling, all / below 150 mV | Result |
+|---|---|---|---|---|---|---|
+| 1 | Section and `vcm` switches folded (nf 2, small drain on the bus). Section nfets 0.42 um on 1- and 2-unit sections, 0.84 nf 2 on 4-unit ones. Section pfets 0.42 um a unit, 0.84 nf 2 on 2- and 4-unit sections. S 0.84 nf 2 and 0.42. Short 0.42 um. | 29.2 | 30.1 | 28.1 | 13.6 mV at a 0.95 V differential in cycle 2 | reverted |
+| 2 | Attempt 1 with the 4-unit section pfets at 1.68 nf 2 | not run | 30.9 | not run | 8.0 mV in cycle 2 | reverted |
+| 3 | Section pfets back to 0.84 um a unit, folded. S at its minimum, 0.42 and 0.42. Bus wiring estimate 4 fF instead of 5 fF. | 29.7 | 30.9 | 28.4 | 4.1 mV / 0.64 mV | superseded |
+| 4 | Attempt 3 with 4-unit section nfets at 0.42, S at 0.84 nf 2 and 1.26 nf 2, `vcm` switches at 1.5 nf 2 | 30.3 | 31.2 | 30.0 | 5.2 mV / 0.53 mV | reverted |
+| 5 | Attempt 3 with the S pfet at 1.26 nf 2 and the `vcm` switches at 1.5 nf 2 | 30.0 | 30.9 | 29.8 | 2.7 mV / 0.65 mV, then 1.0 mV | superseded |
+| 6 | Attempt 5 with S at 0.84 nf 2 for both devices | 30.5 | 31.5 | 29.7 | 2.2 mV / 0.34 mV | kept |
+
+Attempt 3 run with the starting S (2 um and 4 um) settled to 0.87 mV and 0.20 mV but reads 37.9 fF at ss_cold. The residual error at large excursions is therefore the comparator kickback returning through S. With the bus near 0.75 V both S devices are weak, while the other side near 0.25 V has a strong nfet, so the slow return shows up as a differential error.
+
+The comparator changed while these attempts ran, so the starting point and attempts 5 and 6 were run again with the new comparator. The starting point then settled to 0.97 mV and 0.11 mV as before. Attempt 5 left 1.0 mV in cycle 11 at a 4.9 mV differential, because the Y sections joined in the fine phase share their charge through S, and its minimum nfet was too slow for that. Attempt 6 widens the S nfet for this and keeps every error below 150 mV of differential within 0.34 mV. Its errors above 1 mV fall in cycles 2 and 3 at a differential of 0.4 V or more, where the decision cannot change. Attempts 3, 5 and 6 gave the same codes as the starting point with the same comparator (99, 0 and 15 with the old one, 100, 0 and 15 with the new one).
+
+The bus wiring estimate was revised from 5 fF to 4 fF. A common-centroid array of 64 units and a ring of dummies holds 10 x 10 sites of 2.68 um at a 3.68 um pitch, so each bus runs about 37 um along the switch row, which gives about 3.7 fF at 0.1 fF/um on met4.
+
+## 2 Sampler spread
+
+The signal-dependent part of the sampling time constant was 0.255 ns at ss_cold (0.499 ns at 0 V, 0.754 ns at 0.8 V) against a limit of 0.2 ns. The attempts used a shortened copy of the sampler deck with 13 input levels, which reproduced 0.255 ns on the starting sizes. They are listed in the following table, with the spread at ss_cold.
+
+| Attempt | NMOS W/L | PMOS W/L | Spread |
+|---|---|---|---|
+| 0 | 0.6/0.35 | 5/0.35 | 0.255 ns |
+| 1 | 0.42/0.15 | 3, 4 and 5/0.35 | 0.480, 0.447 and 0.424 ns |
+| 2 | 0.42 and 0.6/0.35 | 5 to 8/0.35, nf 2 | 0.256 to 0.301 ns |
+| 3 | 0.42 to 0.6, L 0.5 to 1.0 | 5 to 7/0.35, nf 2 or 4 | 0.250 to 0.342 ns |
+
+At L = 0.15 the nfet_01v8_lvt conducts less between 0.7 V and 0.8 V than at L = 0.35, so the weak middle got slower while the low end got faster. A wider PMOS speeds up the middle but adds its own channel capacitance to the plate and the input, and with 32 switches on the 500 Ohm source this slows every level. A weaker or longer NMOS slows the low end, but the peak then moves down to 0.6 V to 0.7 V, where the NMOS still carries most of the current. With the plate drivers removed from the deck, as a diagnostic only, the spread was 0.237 ns, so the driver load on the plate accounts for about 0.02 ns.
+
+The best sizing found (NMOS 0.6/0.5, PMOS 6/0.35 nf 2) gave 0.250 ns with a larger maximum of 0.775 ns, so the sample switch keeps its starting sizes. The row stays unmet at 0.255 ns.
