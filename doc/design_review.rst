@@ -32,9 +32,9 @@ The following table lists each failing case with its severity and cover.
      - serious
      - 16 fF units, replica leaves the fine node after the bound step, fine
        node fixed capacitance budget 32 fF, every term referred through a_k.
-     - ``sampler`` bench prints C_pf from the netlist (now); model rows dnl,
-       missing_codes and sndr (later); ``adc`` inputs either side of b5
-       thresholds (now).
+     - Row fine_node_capacitance on the ``fine_node`` bench, 31.5 fF at
+       ss_cold (now); ``adc`` inputs either side of b5 thresholds (now);
+       model rows dnl, missing_codes and sndr (later).
    * - R2
      - A capacitive trim is worth (I/gm)(dC/C) at the input. With a switch tail
        the overdrive halves from 1.8 V, 27 C to 1.62 V, -40 C, so a 10 mV
@@ -49,7 +49,8 @@ The following table lists each failing case with its severity and cover.
        constant gives 42 dB at ss, 1.62 V, -40 C for a 3.9 MHz tone.
      - serious
      - Signal-dependent part of tau at most 0.2 ns at the weakest input.
-     - ``sampler`` bench (now); model row sndr with tau against input (later).
+     - Row sampler_spread on the ``sampler`` bench, unmet at 0.255 ns and
+       listed (now); model row sndr with tau against input (later).
    * - R4
      - Below mid-scale the fine interval ends at the b7 threshold, so a 4-unit
        section error e appears as 64 e LSB at codes 127 and 128.
@@ -124,7 +125,8 @@ The following table lists each failing case with its severity and cover.
      - The 1.2 ns control line left 0.45 ns for the phase generator.
      - minor
      - 1.7 ns budget with two non-overlaps.
-     - ``phase`` bench gaps and delays, ``adc`` at ss_cold (now).
+     - Rows of the ``phase`` bench on gaps and delays, and ``adc`` at
+       ss_cold (now).
    * - S1
      - A decision that flips at the register edge is captured as 1 by the code
        register and as 0 by the DAC registers, giving code 255 for 128.

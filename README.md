@@ -24,15 +24,45 @@ A 5-bit capacitive trim on the comparator cancels its offset in production.
 
 ## 2 Results
 
-The figures below come from `signoff sim` and `signoff run` on the
-schematics with estimated wire loads. No block is drawn yet, so no figure comes
-from an extracted layout, and the rows that name extracted arrays hold on the
-schematic only. The table is filled from the runs named in its last column.
+The following table gives each locked row with its limit and figure. Every
+figure comes from the schematics with estimated wire loads, simulated by
+`signoff run signoff/sar8.toml` in CI (RUN_NAME). No block is drawn yet, so
+the rows that name extracted arrays hold on the schematic only.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| codes_typical, worst code error on 16 held inputs | at most 1 LSB | 0 LSB | tt | `adc`, schematic | met |
+| codes_corners, the same at every corner | at most 1 LSB | 0 LSB | tt, ss_cold, ff_hot | `adc`, schematic | met |
+| power_typical, analog blocks and reference | at most 300 uW | POWER_TT uW | tt | `adc`, schematic | met |
+| codes_120mhz, 10 MS/s (stretch) | at most 1 LSB | 0 LSB | tt | `adc120`, schematic | met |
+| comparator_delay, 1 mV of either sign | at most 3 ns | DELAY_SS ns | ss_cold | `comparator`, schematic | met |
+| trim_offset, 30 samples after trim | at most 4 mV | TRIM_WORST mV | ss_cold, -40 and 85 C | `trim`, schematic | TRIM_STATUS |
+| pretrim_offset, 30 samples (printed) | none | PRETRIM_RANGE mV | ss_cold, -40 and 85 C | `trim`, schematic | printed |
+| sndr, dnl, missing_codes, sndr_48 | see limits file | none | every corner | model | not built |
+| model_agreement | at most 1 LSB | none | every corner | `adc` and model | not built |
+| logic_bench, logic_reset | 0 | none | | logic bench | not built |
+| flow_violations, flow_setup, flow_hold, logic_power | see limits file | none | | stock flow | not built |
 
-A row marked unmet stands in `signoff/pending` with its reason. The rows of
-the model, the logic's bench and flow, and the drawn array are not built yet.
+The project adds rows of its own for the budgets of the plan, listed in the
+following table.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| fine_node_capacitance, one side | at most 32 fF | 31.5 fF | ss_cold (30.5 tt) | `fine_node`, schematic | met |
+| sampler_tau, one side with 500 Ohm source | at most 2.5 ns | 0.75 ns | ss_cold | `sampler`, schematic | met |
+| sampler_spread, signal-dependent part of tau | at most 0.2 ns | 0.255 ns | ss_cold | `sampler`, schematic | unmet, best of four recorded attempts |
+| phase_gen non-overlaps, six gaps | at least 0.1 ns | 0.155 ns worst | ff_hot | `phase`, schematic | met |
+| phase_gate_delay, buffer input to last tier-0 edge | at most 0.7 ns | 0.66 ns | ss_cold | `phase`, schematic | met |
+| phase_cycle2, two dependent non-overlaps | at most 0.6 ns | 0.55 ns | ss_cold | `phase`, schematic | met |
+| phase_equalize, end of the cycle-7 short before the edge | at least 2 ns | 4.81 ns | ss_cold | `phase`, schematic | met |
+
+The power at the other corners, from the same runs, is POWER_SS uW at ss_cold
+and POWER_FF uW at ff_hot. The lowest top-plate voltage of any section over
+the 17 conversions is TOPLOW_SS V at ss_cold (finding R9).
+
+A row marked unmet or not built stands in `signoff/pending` with its reason,
+as do the drawn split array, the model, the trim make target, the datasheet and
+the four planted faults.
 
 ## 3 Use
 
@@ -47,7 +77,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make test` | Builds from source, runs the project's own tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
 `.ci/run` installs the Debian packages it uses (make, tcl, tcllib), checks
-that the other tools are present, and calls `make test`.
+that the other tools are present, and calls `make test`. The `adc` bench, 17
+conversions of about 2.2 us, takes about 8.5 minutes a corner on one core, and
+a whole CI run took RUN_MINUTES minutes on 8 cores.
 
 ## 4 Pins
 
@@ -62,7 +94,8 @@ The pins of the macro are listed in the following table.
 | `trim4` .. `trim0` | in | Comparator offset trim, offset binary, code 16 gives zero trim |
 | `code[7:0]` | out | Output code, offset binary, 128 at zero input |
 | `valid` | out | High for one cycle when a new code is present |
-| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `vdda`, `vss` | supply | Analog supply, 1.62 to 1.98 V. The SPICE level names it `vdda` because ngspice loses a node named like a deck parameter on long instance lines |
+| logic supply | supply | `sar8_control` and the buffers into `phase_gen` run on their own supply at the same voltage |
 
 ## 5 Operation
 
@@ -77,8 +110,11 @@ bus, S closes and the buses are shorted while the clock is high. In cycles 8 to
 11 sections of both arrays join the comparator node in groups of 2, 2, 4 and 8
 units, chosen so that the joined charge sits at the bisection threshold between
 A and B. The comparator decides in the low half of cycles 2 to 5 and 8 to 11.
-The decision enters one flip-flop, whose output is both the code bit and the
-select of the next control word. `valid` rises one cycle after the cycle 0
+The comparator replica on Y is a copy of the comparator's input pair held in
+its reset state, so that SCA2 carries the same share of the top-plate
+parasitics in the bound step as in the coarse steps, and it leaves the bus in
+cycle 7. The decision enters one flip-flop, whose output is both the code bit
+and the select of the next control word. `valid` rises one cycle after the cycle 0
 that registers b8.
 
 ## 6 Files
