@@ -21,12 +21,12 @@ C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {fast fall starts evaluation} 360 50 0 0 0.2 0.2 {}
 T {tail bias from vref} 0 380 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M3 L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 1 {name=l9 lab=bias_p}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M3 L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l9 lab=bias_ref}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l10 lab=vref}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l12 lab=vss}
-T {long lvt at vref, about 8 uA, falls with mobility} -60 550 0 0 0.2 0.2 {}
+T {long lvt at vref, about 4 uA, 27 % up at -40 C} -60 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 500 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 470 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 400 500 0 0 {name=l14 lab=bias_p}
@@ -41,6 +41,31 @@ C {devices/capa.sym} 1260 500 0 0 {name=C2 m=1 value=12f footprint=1206 device="
 C {devices/lab_pin.sym} 1260 470 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1260 530 0 1 {name=l20 lab=vss}
 T {bottom plate of C1, est.} 1200 550 0 0 0.2 0.2 {}
+T {The tail current must rise by 60 to 90 % from 27 C to -40 C to hold the pair overdrive and the trim step.} 0 620 0 0 0.2 0.2 {}
+T {The reference current sets bias_n across R1, and M41 near its threshold multiplies the rise.} 0 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M39 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 720 0 1 {name=lb1 lab=vdd}
+C {devices/lab_pin.sym} -20 750 0 0 {name=lb2 lab=bias_ref}
+C {devices/lab_pin.sym} 20 780 0 1 {name=lb3 lab=bias_ref}
+C {devices/lab_pin.sym} 20 750 0 1 {name=lb4 lab=vdd}
+T {reference diode, 32 um2, M41 multiplies its mismatch} -60 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 750 0 0 {name=M40 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 440 720 0 1 {name=lb5 lab=vdd}
+C {devices/lab_pin.sym} 400 750 0 0 {name=lb6 lab=bias_ref}
+C {devices/lab_pin.sym} 440 780 0 1 {name=lb7 lab=bias_n}
+C {devices/lab_pin.sym} 440 750 0 1 {name=lb8 lab=vdd}
+T {1:1 copy into R1, 32 um2 as M39} 360 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 750 0 0 {name=R1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 720 0 1 {name=lb9 lab=bias_n}
+C {devices/lab_pin.sym} 840 780 0 1 {name=lb10 lab=vss}
+C {devices/lab_pin.sym} 820 750 0 0 {name=lb11 lab=vss}
+T {about 1 V at 4 uA, poly nearly flat in temperature} 780 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 750 0 0 {name=M41 L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 720 0 1 {name=lb12 lab=bias_p}
+C {devices/lab_pin.sym} 1240 750 0 0 {name=lb13 lab=bias_n}
+C {devices/lab_pin.sym} 1280 780 0 1 {name=lb14 lab=vss}
+C {devices/lab_pin.sym} 1280 750 0 1 {name=lb15 lab=vss}
+T {about 7 uA, 1.6x at -40 C, 0.6x at 85 C} 1200 800 0 0 0.2 0.2 {}
 T {clocked tail} 0 880 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M5 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l21 lab=vdd}

@@ -35,3 +35,18 @@ The signal-dependent part of the sampling time constant was 0.255 ns at ss_cold 
 At L = 0.15 the nfet_01v8_lvt conducts less between 0.7 V and 0.8 V than at L = 0.35, so the weak middle got slower while the low end got faster. A wider PMOS speeds up the middle but adds its own channel capacitance to the plate and the input, and with 32 switches on the 500 Ohm source this slows every level. A weaker or longer NMOS slows the low end, but the peak then moves down to 0.6 V to 0.7 V, where the NMOS still carries most of the current. With the plate drivers removed from the deck, as a diagnostic only, the spread was 0.237 ns, so the driver load on the plate accounts for about 0.02 ns.
 
 The best sizing found (NMOS 0.6/0.5, PMOS 6/0.35 nf 2) gave 0.250 ns with a larger maximum of 0.775 ns, so the sample switch keeps its starting sizes. The row stays unmet at 0.255 ns.
+
+## 3 Trim residual
+
+The trim row held 59 of its 60 values within 4 mV, and the worst was 4.516 mV at -40 C on sample 25, whose offset before trim was 15.7 mV. The trim step fell by 17.3 % from the trim condition (ss, 1.8 V, 27 C) to 1.62 V at -40 C for the nominal device, of which 12.3 % came from temperature and 4.9 % from supply. The tail bias rose by only 27 % at -40 C. With the reference device replaced by a diagnostic current source that scales with temperature, the step fell by 11.1 % at 12.0 uA and by 4.9 % at 14.5 uA, so the bias must rise by about 90 % at -40 C to hold the step.
+
+The attempts are listed in the following table. The worst residual is given at -40 C and 85 C, the change of the trim step at -40 C and 85 C, and the decision time and fine-node capacitance at ss_cold. Attempt 1 was run on sample 25 and the nominal device only. The step change of attempt 2 is that of the nominal device.
+
+| Attempt | Change | Worst residual, -40 / 85 C | Offset before trim | Step change, -40 / 85 C | Decision | Fine node |
+|---|---|---|---|---|---|---|
+| 0 | starting point | 4.516 / below 4 mV | up to 16.7 mV | -17.3 % / +3.7 % | 1.94 ns | 31.5 fF |
+| 1 | input pair and replica 17.2/0.35 nf 4 | 3.141 mV on sample 25 | 10.2 mV on sample 25 | -19.2 % / +4.7 % | 1.96 ns | 35.9 fF |
+| 2 | pair 8.6/0.35 nf 2, bias from a reference current across R1 into M41 near threshold, mirror 1/0.5 | 23.2 mV / one run failed | up to 59.3 mV | -9.6 % / -8.4 % nominal | 1.60 ns | 31.5 fF |
+| 3 | attempt 2 with the reference mirror at 8/4 | 1.516 / 2.297 mV | up to 20.1 mV | -30.2 to +5.6 % / -10.5 to +3.8 % over the samples | 1.43 ns | 31.5 fF |
+
+Attempt 1 shrank the residual of sample 25 but raised the fine node above its 32 fF limit, so it was reverted. Attempt 3 is kept. Its bias draws about 12 to 15 uA at the trim condition instead of 7.6 uA, and about 21 to 27 uA at -40 C. Its decision time at tt is 1.43 ns, and the comparator bench reads zero wrong decisions at tt and ss_cold.
