@@ -42,8 +42,10 @@ The following table lists each failing case with its severity and cover.
      - serious
      - vcm lowered to 0.5 V, clocked current tail biased from vref, no
        self-biased block.
-     - ``trim`` bench rows trim_offset and pretrim_offset, trim strength
-       printed at both conditions (now).
+     - ``trim`` bench rows trim_offset (2.30 mV worst over 30 samples) and
+       pretrim_offset, trim strength printed at both conditions (now). The
+       vref-biased tail alone lost 17 % of trim strength at 1.62 V, -40 C, so
+       a near-threshold stage now raises the tail current at cold.
    * - R3
      - The sampler was sized for settling only. Its signal-dependent time
        constant gives 42 dB at ss, 1.62 V, -40 C for a 3.9 MHz tone.

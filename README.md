@@ -26,18 +26,19 @@ A 5-bit capacitive trim on the comparator cancels its offset in production.
 
 The following table gives each locked row with its limit and figure. Every
 figure comes from the schematics with estimated wire loads, simulated by
-`signoff run signoff/sar8.toml` in CI (RUN_NAME). No block is drawn yet, so
-the rows that name extracted arrays hold on the schematic only.
+`signoff run signoff/sar8.toml` within `make test` on a clean clone of commit
+800d9a3, as CI runs it. No block is drawn yet, so the rows that name extracted
+arrays hold on the schematic only.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | codes_typical, worst code error on 16 held inputs | at most 1 LSB | 0 LSB | tt | `adc`, schematic | met |
 | codes_corners, the same at every corner | at most 1 LSB | 0 LSB | tt, ss_cold, ff_hot | `adc`, schematic | met |
-| power_typical, analog blocks and reference | at most 300 uW | POWER_TT uW | tt | `adc`, schematic | met |
+| power_typical, analog blocks and reference | at most 300 uW | 123.3 uW | tt | `adc`, schematic | met |
 | codes_120mhz, 10 MS/s (stretch) | at most 1 LSB | 0 LSB | tt | `adc120`, schematic | met |
-| comparator_delay, 1 mV of either sign | at most 3 ns | DELAY_SS ns | ss_cold | `comparator`, schematic | met |
-| trim_offset, 30 samples after trim | at most 4 mV | TRIM_WORST mV | ss_cold, -40 and 85 C | `trim`, schematic | TRIM_STATUS |
-| pretrim_offset, 30 samples (printed) | none | PRETRIM_RANGE mV | ss_cold, -40 and 85 C | `trim`, schematic | printed |
+| comparator_delay, 1 mV of either sign | at most 3 ns | 1.43 ns | ss_cold | `comparator`, schematic | met |
+| trim_offset, 30 samples after trim | at most 4 mV | 2.30 mV | ss_cold, -40 and 85 C | `trim`, schematic | met |
+| pretrim_offset, 30 samples (printed) | none | 0.05 to 20.1 mV | ss_cold, -40 and 85 C | `trim`, schematic | printed |
 | sndr, dnl, missing_codes, sndr_48 | see limits file | none | every corner | model | not built |
 | model_agreement | at most 1 LSB | none | every corner | `adc` and model | not built |
 | logic_bench, logic_reset | 0 | none | | logic bench | not built |
@@ -56,9 +57,10 @@ following table.
 | phase_cycle2, two dependent non-overlaps | at most 0.6 ns | 0.55 ns | ss_cold | `phase`, schematic | met |
 | phase_equalize, end of the cycle-7 short before the edge | at least 2 ns | 4.81 ns | ss_cold | `phase`, schematic | met |
 
-The power at the other corners, from the same runs, is POWER_SS uW at ss_cold
-and POWER_FF uW at ff_hot. The lowest top-plate voltage of any section over
-the 17 conversions is TOPLOW_SS V at ss_cold (finding R9).
+The power at the other corners, from the same runs, is 114.8 uW at ss_cold
+and 156.2 uW at ff_hot, and the 120 MHz run draws 144.1 uW at tt. The lowest
+top-plate voltage of any section over the 17 conversions is -0.23 V at ss_cold
+(case R9 of `doc/design_review.rst`).
 
 A row marked unmet or not built stands in `signoff/pending` with its reason,
 as do the drawn split array, the model, the trim make target, the datasheet and
@@ -79,7 +81,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `.ci/run` installs the Debian packages it uses (make, tcl, tcllib), checks
 that the other tools are present, and calls `make test`. The `adc` bench, 17
 conversions of about 2.2 us, takes about 8.5 minutes a corner on one core, and
-a whole CI run took RUN_MINUTES minutes on 8 cores.
+a whole CI run took 10.3 minutes on 8 cores.
 
 ## 4 Pins
 
