@@ -12,8 +12,6 @@ proc readers {source net} {
     set script [join [list \
         "read_slang $source" \
         "synth -top sar8_control" \
-        "select -list w:$net %co1 c:* %i" \
-        "select -clear" \
         "dump w:$net %co1 c:* %i"] "; "]
     set output [exec yosys -p $script 2>@1]
     set cells {}
