@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 4220 590 0 1 {name=ld1e lab=copy_node0}
 C {devices/lab_pin.sym} 4180 620 0 0 {name=ld1f lab=vss}
 C {devices/lab_pin.sym} 4220 650 0 1 {name=ld1g lab=vss}
 C {devices/lab_pin.sym} 4220 620 0 1 {name=ld1h lab=vss}
-T {1.68/0.84, holds bit 0 within 10 mV} 4180 300 0 0 0.2 0.2 {}
+T {1.68/0.84, bit 0 driver, same on dp and dn} 4180 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 100 0 0 {name=MDt1p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4520 130 0 1 {name=ld2a lab=trim_node1}
 C {devices/lab_pin.sym} 4480 100 0 0 {name=ld2b lab=trim1}
@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 4520 590 0 1 {name=ld3e lab=copy_node1}
 C {devices/lab_pin.sym} 4480 620 0 0 {name=ld3f lab=vss}
 C {devices/lab_pin.sym} 4520 650 0 1 {name=ld3g lab=vss}
 C {devices/lab_pin.sym} 4520 620 0 1 {name=ld3h lab=vss}
-T {1.68/0.84, holds bit 1 within 10 mV} 4480 300 0 0 0.2 0.2 {}
+T {1.68/0.84, bit 1 driver, same on dp and dn} 4480 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4800 100 0 0 {name=MDt2p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4820 130 0 1 {name=ld4a lab=trim_node2}
 C {devices/lab_pin.sym} 4780 100 0 0 {name=ld4b lab=trim2}
@@ -390,7 +390,7 @@ C {devices/lab_pin.sym} 4820 590 0 1 {name=ld5e lab=copy_node2}
 C {devices/lab_pin.sym} 4780 620 0 0 {name=ld5f lab=vss}
 C {devices/lab_pin.sym} 4820 650 0 1 {name=ld5g lab=vss}
 C {devices/lab_pin.sym} 4820 620 0 1 {name=ld5h lab=vss}
-T {1.68/0.84, holds bit 2 within 10 mV} 4780 300 0 0 0.2 0.2 {}
+T {1.68/0.84, bit 2 driver, same on dp and dn} 4780 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5100 100 0 0 {name=MDt3p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5120 130 0 1 {name=ld6a lab=trim_node3}
 C {devices/lab_pin.sym} 5080 100 0 0 {name=ld6b lab=trim3}
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 5120 590 0 1 {name=ld7e lab=copy_node3}
 C {devices/lab_pin.sym} 5080 620 0 0 {name=ld7f lab=vss}
 C {devices/lab_pin.sym} 5120 650 0 1 {name=ld7g lab=vss}
 C {devices/lab_pin.sym} 5120 620 0 1 {name=ld7h lab=vss}
-T {1.68/0.84, holds bit 3 within 10 mV} 5080 300 0 0 0.2 0.2 {}
+T {1.68/0.84, bit 3 driver, same on dp and dn} 5080 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 100 0 0 {name=MDt4p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5420 130 0 1 {name=ld8a lab=trim_node4}
 C {devices/lab_pin.sym} 5380 100 0 0 {name=ld8b lab=trim4}
@@ -432,4 +432,4 @@ C {devices/lab_pin.sym} 5420 590 0 1 {name=ld9e lab=copy_node4}
 C {devices/lab_pin.sym} 5380 620 0 0 {name=ld9f lab=vdd}
 C {devices/lab_pin.sym} 5420 650 0 1 {name=ld9g lab=vss}
 C {devices/lab_pin.sym} 5420 620 0 1 {name=ld9h lab=vss}
-T {1.68/0.84, holds bit 4 within 10 mV} 5380 300 0 0 0.2 0.2 {}
+T {1.68/0.84, bit 4 driver, same on dp and dn} 5380 300 0 0 0.2 0.2 {}
