@@ -4,12 +4,14 @@
 
 SHELL      := /bin/bash
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := build/layout/split_array.gds
 CELLS      := sample_switch plate_driver split_array comparator phase_gen vcm_divider
 NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-.PHONY: all main netlists rtl test unit signoff
+.PHONY: all main netlists rtl layout layout-plot test unit signoff
 
 all: main
 
@@ -31,12 +33,27 @@ build/sar8_cosim.vvp: rtl/sar8_control.sv rtl/sar8_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # -----------------------------------------------------------------------------
+# Drawn split array
+# -----------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/split_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/split_array.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+layout-plot: $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl > build/layout-plot.log 2>&1 || { tail -20 build/layout-plot.log; exit 1; }
+	@test -s doc/split_array_layout.png
+
+# -----------------------------------------------------------------------------
 # Main job and tests
 # -----------------------------------------------------------------------------
 
 # signoff sim exits non-zero while a row of the bench is not built (the
 # model's agreement), so the table itself decides whether the job ran.
-main: netlists rtl
+main: netlists rtl layout
 	signoff sim signoff/sar8.toml adc --corner tt || echo "some adc rows are unmet or not built, see signoff/pending"
 	@test -s $(MAIN_TABLE) || { echo "no code table: the conversion did not complete"; exit 1; }
 	@cat $(MAIN_TABLE)
@@ -44,7 +61,7 @@ main: netlists rtl
 unit: netlists rtl
 	tclsh tests/all.tcl
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff

@@ -104,199 +104,6 @@ C {devices/lab_pin.sym} 2200 -1170 0 1 {name=l94 lab=bn14}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1200 0 0 {name=Cn15 W=2.68 L=2.68 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 -1230 0 1 {name=l96 lab=tn15}
 C {devices/lab_pin.sym} 2300 -1170 0 1 {name=l97 lab=bn15}
-T {bottom plate to substrate, 1 fF a unit, est.; section top wiring, 0.3 fF a unit, est.} -800 -1060 0 0 0.2 0.2 {}
-C {devices/capa.sym} -800 -1000 0 0 {name=Cbp0 value=4f}
-C {devices/lab_pin.sym} -800 -1030 0 1 {name=l100 lab=bp0}
-C {devices/lab_pin.sym} -800 -970 0 1 {name=l101 lab=vss}
-C {devices/capa.sym} -750 -1000 0 0 {name=Ctp0 value=1.2f}
-C {devices/lab_pin.sym} -750 -1030 0 1 {name=l103 lab=tp0}
-C {devices/lab_pin.sym} -750 -970 0 1 {name=l104 lab=vss}
-C {devices/capa.sym} -700 -1000 0 0 {name=Cbp1 value=4f}
-C {devices/lab_pin.sym} -700 -1030 0 1 {name=l106 lab=bp1}
-C {devices/lab_pin.sym} -700 -970 0 1 {name=l107 lab=vss}
-C {devices/capa.sym} -650 -1000 0 0 {name=Ctp1 value=1.2f}
-C {devices/lab_pin.sym} -650 -1030 0 1 {name=l109 lab=tp1}
-C {devices/lab_pin.sym} -650 -970 0 1 {name=l110 lab=vss}
-C {devices/capa.sym} -600 -1000 0 0 {name=Cbp2 value=2f}
-C {devices/lab_pin.sym} -600 -1030 0 1 {name=l112 lab=bp2}
-C {devices/lab_pin.sym} -600 -970 0 1 {name=l113 lab=vss}
-C {devices/capa.sym} -550 -1000 0 0 {name=Ctp2 value=0.6f}
-C {devices/lab_pin.sym} -550 -1030 0 1 {name=l115 lab=tp2}
-C {devices/lab_pin.sym} -550 -970 0 1 {name=l116 lab=vss}
-C {devices/capa.sym} -500 -1000 0 0 {name=Cbp3 value=2f}
-C {devices/lab_pin.sym} -500 -1030 0 1 {name=l118 lab=bp3}
-C {devices/lab_pin.sym} -500 -970 0 1 {name=l119 lab=vss}
-C {devices/capa.sym} -450 -1000 0 0 {name=Ctp3 value=0.6f}
-C {devices/lab_pin.sym} -450 -1030 0 1 {name=l121 lab=tp3}
-C {devices/lab_pin.sym} -450 -970 0 1 {name=l122 lab=vss}
-C {devices/capa.sym} -400 -1000 0 0 {name=Cbp4 value=1f}
-C {devices/lab_pin.sym} -400 -1030 0 1 {name=l124 lab=bp4}
-C {devices/lab_pin.sym} -400 -970 0 1 {name=l125 lab=vss}
-C {devices/capa.sym} -350 -1000 0 0 {name=Ctp4 value=0.3f}
-C {devices/lab_pin.sym} -350 -1030 0 1 {name=l127 lab=tp4}
-C {devices/lab_pin.sym} -350 -970 0 1 {name=l128 lab=vss}
-C {devices/capa.sym} -300 -1000 0 0 {name=Cbp5 value=1f}
-C {devices/lab_pin.sym} -300 -1030 0 1 {name=l130 lab=bp5}
-C {devices/lab_pin.sym} -300 -970 0 1 {name=l131 lab=vss}
-C {devices/capa.sym} -250 -1000 0 0 {name=Ctp5 value=0.3f}
-C {devices/lab_pin.sym} -250 -1030 0 1 {name=l133 lab=tp5}
-C {devices/lab_pin.sym} -250 -970 0 1 {name=l134 lab=vss}
-C {devices/capa.sym} -200 -1000 0 0 {name=Cbp6 value=1f}
-C {devices/lab_pin.sym} -200 -1030 0 1 {name=l136 lab=bp6}
-C {devices/lab_pin.sym} -200 -970 0 1 {name=l137 lab=vss}
-C {devices/capa.sym} -150 -1000 0 0 {name=Ctp6 value=0.3f}
-C {devices/lab_pin.sym} -150 -1030 0 1 {name=l139 lab=tp6}
-C {devices/lab_pin.sym} -150 -970 0 1 {name=l140 lab=vss}
-C {devices/capa.sym} -100 -1000 0 0 {name=Cbp7 value=1f}
-C {devices/lab_pin.sym} -100 -1030 0 1 {name=l142 lab=bp7}
-C {devices/lab_pin.sym} -100 -970 0 1 {name=l143 lab=vss}
-C {devices/capa.sym} -50 -1000 0 0 {name=Ctp7 value=0.3f}
-C {devices/lab_pin.sym} -50 -1030 0 1 {name=l145 lab=tp7}
-C {devices/lab_pin.sym} -50 -970 0 1 {name=l146 lab=vss}
-C {devices/capa.sym} 0 -1000 0 0 {name=Cbp8 value=4f}
-C {devices/lab_pin.sym} 0 -1030 0 1 {name=l148 lab=bp8}
-C {devices/lab_pin.sym} 0 -970 0 1 {name=l149 lab=vss}
-C {devices/capa.sym} 50 -1000 0 0 {name=Ctp8 value=1.2f}
-C {devices/lab_pin.sym} 50 -1030 0 1 {name=l151 lab=tp8}
-C {devices/lab_pin.sym} 50 -970 0 1 {name=l152 lab=vss}
-C {devices/capa.sym} 100 -1000 0 0 {name=Cbp9 value=4f}
-C {devices/lab_pin.sym} 100 -1030 0 1 {name=l154 lab=bp9}
-C {devices/lab_pin.sym} 100 -970 0 1 {name=l155 lab=vss}
-C {devices/capa.sym} 150 -1000 0 0 {name=Ctp9 value=1.2f}
-C {devices/lab_pin.sym} 150 -1030 0 1 {name=l157 lab=tp9}
-C {devices/lab_pin.sym} 150 -970 0 1 {name=l158 lab=vss}
-C {devices/capa.sym} 200 -1000 0 0 {name=Cbp10 value=2f}
-C {devices/lab_pin.sym} 200 -1030 0 1 {name=l160 lab=bp10}
-C {devices/lab_pin.sym} 200 -970 0 1 {name=l161 lab=vss}
-C {devices/capa.sym} 250 -1000 0 0 {name=Ctp10 value=0.6f}
-C {devices/lab_pin.sym} 250 -1030 0 1 {name=l163 lab=tp10}
-C {devices/lab_pin.sym} 250 -970 0 1 {name=l164 lab=vss}
-C {devices/capa.sym} 300 -1000 0 0 {name=Cbp11 value=2f}
-C {devices/lab_pin.sym} 300 -1030 0 1 {name=l166 lab=bp11}
-C {devices/lab_pin.sym} 300 -970 0 1 {name=l167 lab=vss}
-C {devices/capa.sym} 350 -1000 0 0 {name=Ctp11 value=0.6f}
-C {devices/lab_pin.sym} 350 -1030 0 1 {name=l169 lab=tp11}
-C {devices/lab_pin.sym} 350 -970 0 1 {name=l170 lab=vss}
-C {devices/capa.sym} 400 -1000 0 0 {name=Cbp12 value=1f}
-C {devices/lab_pin.sym} 400 -1030 0 1 {name=l172 lab=bp12}
-C {devices/lab_pin.sym} 400 -970 0 1 {name=l173 lab=vss}
-C {devices/capa.sym} 450 -1000 0 0 {name=Ctp12 value=0.3f}
-C {devices/lab_pin.sym} 450 -1030 0 1 {name=l175 lab=tp12}
-C {devices/lab_pin.sym} 450 -970 0 1 {name=l176 lab=vss}
-C {devices/capa.sym} 500 -1000 0 0 {name=Cbp13 value=1f}
-C {devices/lab_pin.sym} 500 -1030 0 1 {name=l178 lab=bp13}
-C {devices/lab_pin.sym} 500 -970 0 1 {name=l179 lab=vss}
-C {devices/capa.sym} 550 -1000 0 0 {name=Ctp13 value=0.3f}
-C {devices/lab_pin.sym} 550 -1030 0 1 {name=l181 lab=tp13}
-C {devices/lab_pin.sym} 550 -970 0 1 {name=l182 lab=vss}
-C {devices/capa.sym} 600 -1000 0 0 {name=Cbp14 value=1f}
-C {devices/lab_pin.sym} 600 -1030 0 1 {name=l184 lab=bp14}
-C {devices/lab_pin.sym} 600 -970 0 1 {name=l185 lab=vss}
-C {devices/capa.sym} 650 -1000 0 0 {name=Ctp14 value=0.3f}
-C {devices/lab_pin.sym} 650 -1030 0 1 {name=l187 lab=tp14}
-C {devices/lab_pin.sym} 650 -970 0 1 {name=l188 lab=vss}
-C {devices/capa.sym} 700 -1000 0 0 {name=Cbp15 value=1f}
-C {devices/lab_pin.sym} 700 -1030 0 1 {name=l190 lab=bp15}
-C {devices/lab_pin.sym} 700 -970 0 1 {name=l191 lab=vss}
-C {devices/capa.sym} 750 -1000 0 0 {name=Ctp15 value=0.3f}
-C {devices/lab_pin.sym} 750 -1030 0 1 {name=l193 lab=tp15}
-C {devices/lab_pin.sym} 750 -970 0 1 {name=l194 lab=vss}
-C {devices/capa.sym} 800 -1000 0 0 {name=Cbn0 value=4f}
-C {devices/lab_pin.sym} 800 -1030 0 1 {name=l196 lab=bn0}
-C {devices/lab_pin.sym} 800 -970 0 1 {name=l197 lab=vss}
-C {devices/capa.sym} 850 -1000 0 0 {name=Ctn0 value=1.2f}
-C {devices/lab_pin.sym} 850 -1030 0 1 {name=l199 lab=tn0}
-C {devices/lab_pin.sym} 850 -970 0 1 {name=l200 lab=vss}
-C {devices/capa.sym} 900 -1000 0 0 {name=Cbn1 value=4f}
-C {devices/lab_pin.sym} 900 -1030 0 1 {name=l202 lab=bn1}
-C {devices/lab_pin.sym} 900 -970 0 1 {name=l203 lab=vss}
-C {devices/capa.sym} 950 -1000 0 0 {name=Ctn1 value=1.2f}
-C {devices/lab_pin.sym} 950 -1030 0 1 {name=l205 lab=tn1}
-C {devices/lab_pin.sym} 950 -970 0 1 {name=l206 lab=vss}
-C {devices/capa.sym} 1000 -1000 0 0 {name=Cbn2 value=2f}
-C {devices/lab_pin.sym} 1000 -1030 0 1 {name=l208 lab=bn2}
-C {devices/lab_pin.sym} 1000 -970 0 1 {name=l209 lab=vss}
-C {devices/capa.sym} 1050 -1000 0 0 {name=Ctn2 value=0.6f}
-C {devices/lab_pin.sym} 1050 -1030 0 1 {name=l211 lab=tn2}
-C {devices/lab_pin.sym} 1050 -970 0 1 {name=l212 lab=vss}
-C {devices/capa.sym} 1100 -1000 0 0 {name=Cbn3 value=2f}
-C {devices/lab_pin.sym} 1100 -1030 0 1 {name=l214 lab=bn3}
-C {devices/lab_pin.sym} 1100 -970 0 1 {name=l215 lab=vss}
-C {devices/capa.sym} 1150 -1000 0 0 {name=Ctn3 value=0.6f}
-C {devices/lab_pin.sym} 1150 -1030 0 1 {name=l217 lab=tn3}
-C {devices/lab_pin.sym} 1150 -970 0 1 {name=l218 lab=vss}
-C {devices/capa.sym} 1200 -1000 0 0 {name=Cbn4 value=1f}
-C {devices/lab_pin.sym} 1200 -1030 0 1 {name=l220 lab=bn4}
-C {devices/lab_pin.sym} 1200 -970 0 1 {name=l221 lab=vss}
-C {devices/capa.sym} 1250 -1000 0 0 {name=Ctn4 value=0.3f}
-C {devices/lab_pin.sym} 1250 -1030 0 1 {name=l223 lab=tn4}
-C {devices/lab_pin.sym} 1250 -970 0 1 {name=l224 lab=vss}
-C {devices/capa.sym} 1300 -1000 0 0 {name=Cbn5 value=1f}
-C {devices/lab_pin.sym} 1300 -1030 0 1 {name=l226 lab=bn5}
-C {devices/lab_pin.sym} 1300 -970 0 1 {name=l227 lab=vss}
-C {devices/capa.sym} 1350 -1000 0 0 {name=Ctn5 value=0.3f}
-C {devices/lab_pin.sym} 1350 -1030 0 1 {name=l229 lab=tn5}
-C {devices/lab_pin.sym} 1350 -970 0 1 {name=l230 lab=vss}
-C {devices/capa.sym} 1400 -1000 0 0 {name=Cbn6 value=1f}
-C {devices/lab_pin.sym} 1400 -1030 0 1 {name=l232 lab=bn6}
-C {devices/lab_pin.sym} 1400 -970 0 1 {name=l233 lab=vss}
-C {devices/capa.sym} 1450 -1000 0 0 {name=Ctn6 value=0.3f}
-C {devices/lab_pin.sym} 1450 -1030 0 1 {name=l235 lab=tn6}
-C {devices/lab_pin.sym} 1450 -970 0 1 {name=l236 lab=vss}
-C {devices/capa.sym} 1500 -1000 0 0 {name=Cbn7 value=1f}
-C {devices/lab_pin.sym} 1500 -1030 0 1 {name=l238 lab=bn7}
-C {devices/lab_pin.sym} 1500 -970 0 1 {name=l239 lab=vss}
-C {devices/capa.sym} 1550 -1000 0 0 {name=Ctn7 value=0.3f}
-C {devices/lab_pin.sym} 1550 -1030 0 1 {name=l241 lab=tn7}
-C {devices/lab_pin.sym} 1550 -970 0 1 {name=l242 lab=vss}
-C {devices/capa.sym} 1600 -1000 0 0 {name=Cbn8 value=4f}
-C {devices/lab_pin.sym} 1600 -1030 0 1 {name=l244 lab=bn8}
-C {devices/lab_pin.sym} 1600 -970 0 1 {name=l245 lab=vss}
-C {devices/capa.sym} 1650 -1000 0 0 {name=Ctn8 value=1.2f}
-C {devices/lab_pin.sym} 1650 -1030 0 1 {name=l247 lab=tn8}
-C {devices/lab_pin.sym} 1650 -970 0 1 {name=l248 lab=vss}
-C {devices/capa.sym} 1700 -1000 0 0 {name=Cbn9 value=4f}
-C {devices/lab_pin.sym} 1700 -1030 0 1 {name=l250 lab=bn9}
-C {devices/lab_pin.sym} 1700 -970 0 1 {name=l251 lab=vss}
-C {devices/capa.sym} 1750 -1000 0 0 {name=Ctn9 value=1.2f}
-C {devices/lab_pin.sym} 1750 -1030 0 1 {name=l253 lab=tn9}
-C {devices/lab_pin.sym} 1750 -970 0 1 {name=l254 lab=vss}
-C {devices/capa.sym} 1800 -1000 0 0 {name=Cbn10 value=2f}
-C {devices/lab_pin.sym} 1800 -1030 0 1 {name=l256 lab=bn10}
-C {devices/lab_pin.sym} 1800 -970 0 1 {name=l257 lab=vss}
-C {devices/capa.sym} 1850 -1000 0 0 {name=Ctn10 value=0.6f}
-C {devices/lab_pin.sym} 1850 -1030 0 1 {name=l259 lab=tn10}
-C {devices/lab_pin.sym} 1850 -970 0 1 {name=l260 lab=vss}
-C {devices/capa.sym} 1900 -1000 0 0 {name=Cbn11 value=2f}
-C {devices/lab_pin.sym} 1900 -1030 0 1 {name=l262 lab=bn11}
-C {devices/lab_pin.sym} 1900 -970 0 1 {name=l263 lab=vss}
-C {devices/capa.sym} 1950 -1000 0 0 {name=Ctn11 value=0.6f}
-C {devices/lab_pin.sym} 1950 -1030 0 1 {name=l265 lab=tn11}
-C {devices/lab_pin.sym} 1950 -970 0 1 {name=l266 lab=vss}
-C {devices/capa.sym} 2000 -1000 0 0 {name=Cbn12 value=1f}
-C {devices/lab_pin.sym} 2000 -1030 0 1 {name=l268 lab=bn12}
-C {devices/lab_pin.sym} 2000 -970 0 1 {name=l269 lab=vss}
-C {devices/capa.sym} 2050 -1000 0 0 {name=Ctn12 value=0.3f}
-C {devices/lab_pin.sym} 2050 -1030 0 1 {name=l271 lab=tn12}
-C {devices/lab_pin.sym} 2050 -970 0 1 {name=l272 lab=vss}
-C {devices/capa.sym} 2100 -1000 0 0 {name=Cbn13 value=1f}
-C {devices/lab_pin.sym} 2100 -1030 0 1 {name=l274 lab=bn13}
-C {devices/lab_pin.sym} 2100 -970 0 1 {name=l275 lab=vss}
-C {devices/capa.sym} 2150 -1000 0 0 {name=Ctn13 value=0.3f}
-C {devices/lab_pin.sym} 2150 -1030 0 1 {name=l277 lab=tn13}
-C {devices/lab_pin.sym} 2150 -970 0 1 {name=l278 lab=vss}
-C {devices/capa.sym} 2200 -1000 0 0 {name=Cbn14 value=1f}
-C {devices/lab_pin.sym} 2200 -1030 0 1 {name=l280 lab=bn14}
-C {devices/lab_pin.sym} 2200 -970 0 1 {name=l281 lab=vss}
-C {devices/capa.sym} 2250 -1000 0 0 {name=Ctn14 value=0.3f}
-C {devices/lab_pin.sym} 2250 -1030 0 1 {name=l283 lab=tn14}
-C {devices/lab_pin.sym} 2250 -970 0 1 {name=l284 lab=vss}
-C {devices/capa.sym} 2300 -1000 0 0 {name=Cbn15 value=1f}
-C {devices/lab_pin.sym} 2300 -1030 0 1 {name=l286 lab=bn15}
-C {devices/lab_pin.sym} 2300 -970 0 1 {name=l287 lab=vss}
-C {devices/capa.sym} 2350 -1000 0 0 {name=Ctn15 value=0.3f}
-C {devices/lab_pin.sym} 2350 -1030 0 1 {name=l289 lab=tn15}
-C {devices/lab_pin.sym} 2350 -970 0 1 {name=l290 lab=vss}
 T {section switches: n 0.42/0.15 on 1 and 2 units, 0.84 nf 2 on 4; p 0.84/0.35 nf 2 a unit.
 Settling near 0.5 V rides on the nfet, the pfet carries the bus above 1 V.
 Folded drains halve the junction on the fine node} -800 -880 0 0 0.2 0.2 {}
@@ -673,13 +480,6 @@ C {devices/lab_pin.sym} 420 -330 0 1 {name=l660 lab=rep_dp,rep_dn}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l661 lab=vdd}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l662 lab=vss,vss}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l663 lab=vss}
-T {bus wiring, est.: 37 um along the switch row of a 10 x 10 site array, 0.1 fF/um} -800 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} -800 -200 0 0 {name=Cwx[1:0] value=4f}
-C {devices/lab_pin.sym} -800 -230 0 1 {name=l666 lab=x_p,x_n}
-C {devices/lab_pin.sym} -800 -170 0 1 {name=l667 lab=vss}
-C {devices/capa.sym} -700 -200 0 0 {name=Cwy[1:0] value=4f}
-C {devices/lab_pin.sym} -700 -230 0 1 {name=l669 lab=y_p,y_n}
-C {devices/lab_pin.sym} -700 -170 0 1 {name=l670 lab=vss}
 C {devices/iopin.sym} -1200 0 0 0 {name=p0 lab=bp0}
 C {devices/iopin.sym} -1200 20 0 0 {name=p1 lab=bp1}
 C {devices/iopin.sym} -1200 40 0 0 {name=p2 lab=bp2}
