@@ -207,6 +207,27 @@ proc adc_measure::code_error {records} {
     return $worst
 }
 
+# Count of records whose code differs from the ideal code.
+proc adc_measure::codes_off {records} {
+    if {[llength $records] == 0} {
+        error "no conversion to judge"
+    }
+    set count 0
+    foreach record $records {
+        if {[llength $record] != 5} {
+            error "record '$record' is not instant, input, reference, ideal, code"
+        }
+        lassign $record instant differential vref ideal code
+        if {![string is integer -strict $ideal] || ![string is integer -strict $code]} {
+            error "record '$record' has no integer codes"
+        }
+        if {$code != $ideal} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # ----------------------------------------------------------------------------
 # lines the deck echoes for the post script
 # ----------------------------------------------------------------------------

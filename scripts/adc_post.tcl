@@ -22,6 +22,7 @@ if {[catch {
     # first conversion after reset discarded
     set kept [lrange $records 1 $conversions_kept]
     set worst [adc_measure::code_error $kept]
+    set off [adc_measure::codes_off $kept]
 
     set lines [adc_measure::post_lines [file join $folder run.log]]
     set power [adc_measure::power_uw $lines]
@@ -42,6 +43,7 @@ foreach record $kept {
 close $handle
 
 puts "code_error_lsb = $worst"
+puts "codes_off = $off"
 puts "power_uw = [format %.2f $power]"
 puts "top_low_v = [format %.4f $lowest]"
 puts "lowest top plate: $where"

@@ -18,7 +18,8 @@ set scratch [makeDirectory adc_measure_scratch]
 # input is held from 10 ns before its sampling instant (the fall of samp),
 # and another value sits on the input at the rise of samp, so a wrong edge
 # reads a wrong input.
-proc write_wave {path codes {vref 1.2} {high 1.8}} {
+# shifts, if given, adds an offset to each conversion's code as read.
+proc write_wave {path codes {vref 1.2} {high 1.8} {shifts {}}} {
     set step 0.1e-9
     set period 120e-9
     set lsb [expr {2.0 * $vref / 256}]
@@ -33,6 +34,9 @@ proc write_wave {path codes {vref 1.2} {high 1.8}} {
         set sampling [expr {$phase < 20e-9}]
         set held [expr {$conversion < $count ? [lindex $codes $conversion] : 0}]
         set shown [expr {$conversion >= 1 ? [lindex $codes [expr {$conversion - 1}]] : 0}]
+        if {$conversion >= 1 && [llength $shifts] >= $conversion} {
+            incr shown [lindex $shifts [expr {$conversion - 1}]]
+        }
         set early [expr {$phase < 10e-9}]
         set differential [expr {$early ? 0.9 : ($held + 0.5) * $lsb - $vref}]
         set valid [expr {$conversion >= 1 && $phase >= 1e-9 && $phase < 11e-9 ? $high : 0}]
@@ -166,6 +170,39 @@ test code-error-empty "no record fails" -body {
 } -returnCodes error -match glob -result "*no conversion*"
 
 # ----------------------------------------------------------------------------
+# inputs off their code
+# ----------------------------------------------------------------------------
+
+test codes-off-either-sign "one code above and one below count two" {
+    adc_measure::codes_off {{0 0 1.2 10 11} {0 0 1.2 20 19} {0 0 1.2 30 30}}
+} 2
+
+test codes-off-none "every code on its input gives zero" {
+    adc_measure::codes_off {{0 0 1.2 10 10} {0 0 1.2 255 255} {0 0 1.2 0 0}}
+} 0
+
+test codes-off-count "a code three off counts once" {
+    adc_measure::codes_off {{0 0 1.2 10 13} {0 0 1.2 20 20}}
+} 1
+
+test codes-off-ends "misses first and last both count" {
+    list [adc_measure::codes_off {{0 0 1.2 5 6} {0 0 1.2 6 6} {0 0 1.2 7 6}}] \
+        [adc_measure::codes_off {{0 0 1.2 7 6} {0 0 1.2 6 6} {0 0 1.2 5 6}}]
+} {2 2}
+
+test codes-off-empty "no record fails" -body {
+    adc_measure::codes_off {}
+} -returnCodes error -match glob -result "*no conversion*"
+
+test codes-off-garbled "a code that is not a number fails" -body {
+    adc_measure::codes_off {{0 0 1.2 10 1x} {0 0 1.2 20 20}}
+} -returnCodes error -match glob -result "*no integer codes*"
+
+test codes-off-short "a record without its code fails" -body {
+    adc_measure::codes_off {{0 0 1.2 10} {0 0 1.2 20 20}}
+} -returnCodes error -match glob -result "*not instant*"
+
+# ----------------------------------------------------------------------------
 # wave file faults
 # ----------------------------------------------------------------------------
 
@@ -245,7 +282,21 @@ test post-known "figures of a known run" {
     }
     lassign [run_post $folder] status output
     list $status [regexp -inline -all {[a-z_]+ = [-0-9.]+} $output]
-} {0 {{code_error_lsb = 0} {power_uw = 240.00} {top_low_v = 0.1200}}}
+} {0 {{code_error_lsb = 0} {codes_off = 0} {power_uw = 240.00} {top_low_v = 0.1200}}}
+
+test post-codes-off "two inputs one code off of either sign" {
+    set folder [file join $scratch off_run]
+    file mkdir $folder
+    set codes {100 0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
+    set shifts {0 0 0 1 0 0 0 0 0 0 0 -1 0 0 0 0 0}
+    write_wave [file join $folder adc_wave.txt] $codes 1.2 1.8 $shifts
+    write_log [file join $folder run.log] {
+        "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
+        "post top_low tp0 0.21"
+    }
+    lassign [run_post $folder] status output
+    list $status [regexp -inline -all {(?:code_error_lsb|codes_off) = [-0-9.]+} $output]
+} {0 {{code_error_lsb = 1} {codes_off = 2}}}
 
 test post-too-few "fewer than 17 conversions fails" {
     set folder [file join $scratch few]
