@@ -9,7 +9,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-.PHONY: all main netlists rtl test unit signoff
+.PHONY: all main netlists rtl test unit signoff crossings
 
 all: main
 
@@ -49,3 +49,11 @@ signoff: netlists rtl
 
 test: unit signoff
 	@echo "=== signoff/pending"; cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Crossings outside CI
+# -----------------------------------------------------------------------------
+
+# Takes about half an hour on two cores and writes doc/crossings.md.
+crossings: netlists rtl
+	tclsh scripts/crossings.tcl
