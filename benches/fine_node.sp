@@ -10,7 +10,7 @@ vss      vss      0  0
 vref     vref     0  {vref}
 
 * ----------------------------------------------------------------------------
-* Fine phase: every section isolated, S closed, comparator in reset
+* Fine phase, every section isolated, S closed, comparator in reset
 * ----------------------------------------------------------------------------
 xhigh    vdda vss vss vdda vdda on  sky130_fd_sc_hd__buf_1
 xlow     vss  vss vss vdda vdda off sky130_fd_sc_hd__buf_1
@@ -30,7 +30,7 @@ rhold_n  x_n  vcm  1g
 iprobe   0    x_p  dc 0 ac 1
 
 * ----------------------------------------------------------------------------
-* Coarse and bound steps: every section joined, replica on Y, both in reset
+* Coarse and bound steps, every section joined, replica on Y, both in reset
 * ----------------------------------------------------------------------------
 * Bus Y is no port of the array. It is reached by its net name, which the
 * extracted netlist keeps. Every bus is held at vcm through 10 MOhm, because
