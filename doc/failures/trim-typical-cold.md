@@ -1,0 +1,5 @@
+# Trim residual above 4 mV at the typical corner and -40 C
+
+A run of the trim bench with its 30 mismatch samples at the typical corner, 1.8 V, reads 4.016 mV after trim for sample 17 at -40 C against the 4 mV limit, with the samples' trim strength changing by -84 % to +23 % between the trim condition and -40 C. All samples hold at 85 C (2.02 mV worst).
+The trim_offset row runs at ss_cold only, so CI does not see this condition. Its cause was not looked into here, because the comparator is being reworked elsewhere.
+The run was `signoff sim signoff/sar8.toml trim --corner tt -j 2`, on the schematic.
