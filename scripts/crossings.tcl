@@ -125,6 +125,13 @@ proc rows_of {text} {
     return $rows
 }
 
+proc limit_of {row} {
+    if {[string match "at *" [dict get $row limit]]} {
+        return "[dict get $row limit] [dict get $row unit]"
+    }
+    return [dict get $row limit]
+}
+
 proc cell_of {row} {
     if {[dict get $row value] eq ""} {
         return [dict get $row verdict]
@@ -190,7 +197,7 @@ foreach bench $benches {
                 lappend names $row
             }
             if {[dict get $fields limit] ne ""} {
-                dict set limits $row "[dict get $fields limit] [dict get $fields unit]"
+                dict set limits $row [limit_of $fields]
             }
         }
     }
@@ -203,7 +210,7 @@ foreach bench $benches {
     }
     lappend lines $header $rule
     foreach row $names {
-        set line "| $row | [expr {[dict exists $limits $row] ? [string trim [dict get $limits $row]] : ""}] |"
+        set line "| $row | [expr {[dict exists $limits $row] ? [dict get $limits $row] : ""}] |"
         foreach {name corner at condition} $crossings {
             set key $name/$bench
             if {[dict exists $results $key $row]} {
@@ -228,8 +235,8 @@ lappend lines "| Row | Limit | Figure | Verdict |" "|---|---|---|---|"
 set key $sampled_crossing/trim_samples
 if {[dict exists $results $key] && [dict size [dict get $results $key]] > 0} {
     dict for {row fields} [dict get $results $key] {
-        lappend lines "| $row | [string trim "[dict get $fields limit] [dict get $fields unit]"] |\
-            [dict get $fields value] | [dict get $fields verdict] |"
+        lappend lines "| $row | [limit_of $fields] | [dict get $fields value] [dict get $fields unit] |\
+            [dict get $fields verdict] |"
     }
 } else {
     lappend lines "| no row | | no figure | |"
