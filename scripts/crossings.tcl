@@ -33,21 +33,20 @@ set sampled_crossing ss_low_rc_cold
 # Jobs
 # ----------------------------------------------------------------------------
 
-proc command_of {bench corner at out} {
+proc command_of {bench corner settings out} {
     global config
     set command [list signoff sim $config $bench --corner $corner -j 1 --out $out]
-    if {$at ne ""} {
-        lappend command --at $at
+    foreach setting $settings {
+        lappend command --at $setting
     }
     return $command
 }
 
 set jobs {}
 foreach {name corner at condition} $crossings {
+    # the trim rows sweep both temperatures unless told otherwise
     if {$name eq $sampled_crossing} {
-        set sampled_corner $corner
-        set sampled_at [expr {$at eq "" ? "temp=-40" : "$at,temp=-40"}]
-        dict set jobs $name/trim_samples [command_of trim $corner $sampled_at build/crossings/trim/${name}_samples]
+        dict set jobs $name/trim_samples [command_of trim $corner [list {*}$at temp=-40] build/crossings/trim/${name}_samples]
     }
 }
 foreach {name corner at condition} $crossings {
