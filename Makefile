@@ -72,5 +72,5 @@ test: unit signoff
 # -----------------------------------------------------------------------------
 
 # Takes about half an hour on two cores and writes doc/crossings.md.
-crossings: netlists rtl
+crossings: netlists rtl layout
 	tclsh scripts/crossings.tcl

@@ -8,7 +8,10 @@ sar8 plan review
 The plan of sar8 was reviewed by reading and hand calculation before any
 circuit existed. The cases of the first review (R1 to R15) and of a second
 reading of the plan (S1 to S3) are kept below with the fix taken and the test
-or run that covers each. A run marked *later* does not exist yet and stands in
+or run that covers each. The first converter (schematics with wire loads at
+three corners) was then reviewed on its netlists, benches and one typical run
+(V1 to V7), and so were the plans for corners, layout, model and logic (W1 to
+W5). A run marked *later* does not exist yet and stands in
 ``signoff/pending``.
 
 2 Findings
