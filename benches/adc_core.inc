@@ -1,5 +1,5 @@
 * ============================================================================
-* adc_core.inc  converter, sources and logic of the adc benches
+* adc_core.inc  converter, sources and logic of one adc run
 * ============================================================================
 
 .include spice/sar8_analog.spice
@@ -10,23 +10,7 @@
 .func  vpos(c) = {0.6 + ((c + 0.5)*lsb - vref)/2}
 .func  vneg(c) = {0.6 - ((c + 0.5)*lsb - vref)/2}
 .func  tchange(k) = {tstart + (12*k - 5.5)*tclk}
-.param code0  = 100
-.param code1  = 0
-.param code2  = 15
-.param code3  = 16
-.param code4  = 63
-.param code5  = 64
-.param code6  = 87
-.param code7  = 88
-.param code8  = 127
-.param code9  = 128
-.param code10 = 135
-.param code11 = 136
-.param code12 = 191
-.param code13 = 192
-.param code14 = 239
-.param code15 = 240
-.param code16 = 255
+.csparam last_valid = {conversions}
 
 * ----------------------------------------------------------------------------
 * supplies and reference
@@ -46,18 +30,6 @@ vsrc_p src_p 0 pwl(
 + {tchange(2)} {vpos(code1)} {tchange(2) + 1n} {vpos(code2)}
 + {tchange(3)} {vpos(code2)} {tchange(3) + 1n} {vpos(code3)}
 + {tchange(4)} {vpos(code3)} {tchange(4) + 1n} {vpos(code4)}
-+ {tchange(5)} {vpos(code4)} {tchange(5) + 1n} {vpos(code5)}
-+ {tchange(6)} {vpos(code5)} {tchange(6) + 1n} {vpos(code6)}
-+ {tchange(7)} {vpos(code6)} {tchange(7) + 1n} {vpos(code7)}
-+ {tchange(8)} {vpos(code7)} {tchange(8) + 1n} {vpos(code8)}
-+ {tchange(9)} {vpos(code8)} {tchange(9) + 1n} {vpos(code9)}
-+ {tchange(10)} {vpos(code9)} {tchange(10) + 1n} {vpos(code10)}
-+ {tchange(11)} {vpos(code10)} {tchange(11) + 1n} {vpos(code11)}
-+ {tchange(12)} {vpos(code11)} {tchange(12) + 1n} {vpos(code12)}
-+ {tchange(13)} {vpos(code12)} {tchange(13) + 1n} {vpos(code13)}
-+ {tchange(14)} {vpos(code13)} {tchange(14) + 1n} {vpos(code14)}
-+ {tchange(15)} {vpos(code14)} {tchange(15) + 1n} {vpos(code15)}
-+ {tchange(16)} {vpos(code15)} {tchange(16) + 1n} {vpos(code16)}
 + )
 rsrc_p src_p inp {rsource}
 vsrc_n src_n 0 pwl(
@@ -66,18 +38,6 @@ vsrc_n src_n 0 pwl(
 + {tchange(2)} {vneg(code1)} {tchange(2) + 1n} {vneg(code2)}
 + {tchange(3)} {vneg(code2)} {tchange(3) + 1n} {vneg(code3)}
 + {tchange(4)} {vneg(code3)} {tchange(4) + 1n} {vneg(code4)}
-+ {tchange(5)} {vneg(code4)} {tchange(5) + 1n} {vneg(code5)}
-+ {tchange(6)} {vneg(code5)} {tchange(6) + 1n} {vneg(code6)}
-+ {tchange(7)} {vneg(code6)} {tchange(7) + 1n} {vneg(code7)}
-+ {tchange(8)} {vneg(code7)} {tchange(8) + 1n} {vneg(code8)}
-+ {tchange(9)} {vneg(code8)} {tchange(9) + 1n} {vneg(code9)}
-+ {tchange(10)} {vneg(code9)} {tchange(10) + 1n} {vneg(code10)}
-+ {tchange(11)} {vneg(code10)} {tchange(11) + 1n} {vneg(code11)}
-+ {tchange(12)} {vneg(code11)} {tchange(12) + 1n} {vneg(code12)}
-+ {tchange(13)} {vneg(code12)} {tchange(13) + 1n} {vneg(code13)}
-+ {tchange(14)} {vneg(code13)} {tchange(14) + 1n} {vneg(code14)}
-+ {tchange(15)} {vneg(code14)} {tchange(15) + 1n} {vneg(code15)}
-+ {tchange(16)} {vneg(code15)} {tchange(16) + 1n} {vneg(code16)}
 + )
 rsrc_n src_n inn {rsource}
 
@@ -121,7 +81,6 @@ acontrol [d_clk d_rst_n d_decision]
 + d_dp15 d_dp14 d_dp13 d_dp12 d_dp11 d_dp10 d_dp9 d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2
 + d_dp1 d_dp0 d_dn15 d_dn14 d_dn13 d_dn12 d_dn11 d_dn10 d_dn9 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4
 + d_dn3 d_dn2 d_dn1 d_dn0] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_cosim.vvp"] delay=1.8n
 abridge_out
 + [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_samp d_vcm_on
 + d_short_on d_equalize d_s_on d_rep_on d_drv_en d_comp_en d_sec15 d_sec14 d_sec13 d_sec12
@@ -212,9 +171,9 @@ xbuf_dn15      dn15_l vss vss vdd_logic vdd_logic dn15 sky130_fd_sc_hd__buf_2
 set num_threads=1
 run
 
-* supply charge over 15 whole conversions
+* supply charge over the whole conversions after the first
 meas tran t_from when v(valid)=0.8 rise=2
-meas tran t_to when v(valid)=0.8 rise=17
+meas tran t_to when v(valid)=0.8 rise=$&last_valid
 meas tran q_vdd integ i(vdd) from=$&t_from to=$&t_to
 meas tran q_vref integ i(vref) from=$&t_from to=$&t_to
 meas tran v_vdd avg v(vdd) from=$&t_from to=$&t_to

@@ -106,7 +106,7 @@ The following table lists each failing case with its severity and cover.
      - A 2.000 us run ends before the 16th code is registered.
      - minor
      - Reset and 17 conversions, codes taken on valid, the first discarded.
-     - ``adc`` bench and ``scripts/adc_post.tcl`` (now).
+     - ``adc`` bench and ``scripts/adc_measure.tcl`` (now).
    * - R12
      - d_cosim registers have no delay, and a flow that sees ``decision`` as a
        full-cycle input passes falsely.

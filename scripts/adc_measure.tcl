@@ -273,18 +273,23 @@ proc adc_measure::find_line {lines key} {
     return [lindex $found 0]
 }
 
-# Average power in uW delivered by vdd and vref over the window. ngspice
-# gives a supply's branch current as flowing into its positive node, so a
-# source that delivers power has a negative charge here.
-proc adc_measure::power_uw {lines} {
+# Energy in J delivered by vdd and vref over the window, and the window's
+# length. ngspice gives a supply's branch current as flowing into its
+# positive node, so a source that delivers power has a negative charge here.
+proc adc_measure::energy {lines} {
     lassign [numbers [find_line $lines charge_window] 2] start stop
     lassign [numbers [find_line $lines charge_vdd] 2] charge_vdd volts_vdd
     lassign [numbers [find_line $lines charge_vref] 2] charge_vref volts_vref
     if {$stop <= $start} {
         error "charge window $start to $stop is empty"
     }
-    set energy [expr {-($charge_vdd * $volts_vdd + $charge_vref * $volts_vref)}]
-    return [expr {1e6 * $energy / ($stop - $start)}]
+    return [list [expr {-($charge_vdd * $volts_vdd + $charge_vref * $volts_vref)}] [expr {$stop - $start}]]
+}
+
+# Average power in uW over the window.
+proc adc_measure::power_uw {lines} {
+    lassign [energy $lines] joules seconds
+    return [expr {1e6 * $joules / $seconds}]
 }
 
 # Lowest top-plate voltage over every section, with the section's name.
@@ -308,4 +313,59 @@ proc adc_measure::lowest_top {lines} {
         error "no top_low line"
     }
     return [list $lowest $where]
+}
+
+# ----------------------------------------------------------------------------
+# runs of one bench
+# ----------------------------------------------------------------------------
+
+# Figures of one run folder whose first conversion is discarded and whose
+# next kept conversions are judged.
+proc adc_measure::run_figures {folder kept} {
+    set records [conversions [read_wave [file join $folder adc_wave.txt]]]
+    if {[llength $records] < $kept + 1} {
+        error "$folder: only [llength $records] conversions completed, [expr {$kept + 1}] needed"
+    }
+    set lines [post_lines [file join $folder adc.log]]
+    lassign [energy $lines] joules seconds
+    lassign [lowest_top $lines] lowest where
+    return [dict create records [lrange $records 1 $kept] joules $joules seconds $seconds \
+        lowest $lowest where $where]
+}
+
+# The bench's figures from the figures of its runs, in input order. Power is
+# the energy of every window over their summed length.
+proc adc_measure::summary {runs} {
+    if {[llength $runs] == 0} {
+        error "no run to judge"
+    }
+    set records {}
+    set joules 0.0
+    set seconds 0.0
+    set lowest ""
+    foreach run $runs {
+        lappend records {*}[dict get $run records]
+        set joules [expr {$joules + [dict get $run joules]}]
+        set seconds [expr {$seconds + [dict get $run seconds]}]
+        if {$lowest eq "" || [dict get $run lowest] < $lowest} {
+            set lowest [dict get $run lowest]
+            set where [dict get $run where]
+        }
+    }
+    return [dict create records $records code_error_lsb [code_error $records] \
+        codes_off [codes_off $records] power_uw [expr {1e6 * $joules / $seconds}] \
+        top_low_v $lowest top_low_node $where]
+}
+
+# Code table of the main job.
+proc adc_measure::write_table {records path} {
+    set handle [open $path w]
+    puts $handle [format "%-6s %12s %8s %8s %8s" input "vin (mV)" ideal code error]
+    set index 0
+    foreach record $records {
+        lassign $record instant differential vref ideal code
+        puts $handle [format "%-6d %12.2f %8d %8d %8d" [incr index] [expr {1000 * $differential}] \
+            $ideal $code [expr {$code - $ideal}]]
+    }
+    close $handle
 }

@@ -261,59 +261,84 @@ test top-none "no top line fails" -body {
 } -returnCodes error -match glob -result "*no top_low*"
 
 # ----------------------------------------------------------------------------
-# post script end to end
+# runs combined into the bench's figures
 # ----------------------------------------------------------------------------
 
-proc run_post {folder} {
-    global root env
-    set env(SIGNOFF_DIR) $folder
-    set status [catch {exec tclsh [file join $root scripts adc_post.tcl] 2>@1} output]
-    return [list $status $output]
+set run_lines {
+    "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
 }
 
-test post-known "figures of a known run" {
-    set folder [file join $scratch run]
+proc make_run {name codes lines {shifts {}}} {
+    global scratch
+    set folder [file join $scratch $name]
     file mkdir $folder
-    set codes {100 0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
-    write_wave [file join $folder adc_wave.txt] $codes
-    write_log [file join $folder run.log] {
-        "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
-        "post top_low tp0 0.21" "post top_low tn4 0.12"
-    }
-    lassign [run_post $folder] status output
-    list $status [regexp -inline -all {[a-z_]+ = [-0-9.]+} $output]
-} {0 {{code_error_lsb = 0} {codes_off = 0} {power_uw = 240.00} {top_low_v = 0.1200}}}
-
-test post-codes-off "two inputs one code off of either sign" {
-    set folder [file join $scratch off_run]
-    file mkdir $folder
-    set codes {100 0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
-    set shifts {0 0 0 1 0 0 0 0 0 0 0 -1 0 0 0 0 0}
     write_wave [file join $folder adc_wave.txt] $codes 1.2 1.8 $shifts
-    write_log [file join $folder run.log] {
-        "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
-        "post top_low tp0 0.21"
-    }
-    lassign [run_post $folder] status output
-    list $status [regexp -inline -all {(?:code_error_lsb|codes_off) = [-0-9.]+} $output]
-} {0 {{code_error_lsb = 1} {codes_off = 2}}}
+    write_log [file join $folder adc.log] $lines
+    return $folder
+}
 
-test post-too-few "fewer than 17 conversions fails" {
-    set folder [file join $scratch few]
-    file mkdir $folder
-    write_wave [file join $folder adc_wave.txt] {1 2 3}
-    write_log [file join $folder run.log] {
-        "post charge_window 1e-6 2e-6" "post charge_vdd -1e-10 1.8" "post charge_vref -5e-11 1.2"
-        "post top_low tp0 0.21"
-    }
-    lindex [run_post $folder] 0
-} 1
+test run-known "figures of a known run, first conversion discarded" {
+    set folder [make_run known {100 0 15 16 63} [list {*}$run_lines "post top_low tp0 0.21" "post top_low tn4 0.12"]]
+    set run [adc_measure::run_figures $folder 4]
+    list [llength [dict get $run records]] [lmap record [dict get $run records] {lindex $record 4}] \
+        [format %.3e [dict get $run joules]] [format %.2e [dict get $run seconds]] [dict get $run lowest] [dict get $run where]
+} {4 {0 15 16 63} 2.400e-10 1.00e-06 0.12 tn4}
 
-test post-missing-wave "a missing wave fails" {
-    set folder [file join $scratch empty]
-    file mkdir $folder
-    write_log [file join $folder run.log] {}
-    lindex [run_post $folder] 0
-} 1
+test run-short "a run with too few conversions fails" -body {
+    adc_measure::run_figures [make_run short {100 0 15} [list {*}$run_lines "post top_low tp0 0.2"]] 4
+} -returnCodes error -match glob -result "*only 3 conversions*"
+
+test run-no-log "a run without its log fails" -body {
+    set folder [make_run nolog {100 0 15 16 63} {}]
+    file delete [file join $folder adc.log]
+    adc_measure::run_figures $folder 4
+} -returnCodes error -match glob -result "*no log*"
+
+test run-no-top "a run without top-plate lines fails" -body {
+    adc_measure::run_figures [make_run notop {100 0 15 16 63} $run_lines] 4
+} -returnCodes error -match glob -result "*no top_low*"
+
+proc run_of {codes ideal joules seconds lowest where} {
+    set records {}
+    foreach code $codes target $ideal {
+        lappend records [list 0 0 1.2 $target $code]
+    }
+    return [dict create records $records joules $joules seconds $seconds lowest $lowest where $where]
+}
+
+test summary-known "two runs, inputs kept in order, one code off of either sign" {
+    set first [run_of {0 16 15} {0 15 15} 1e-10 1e-6 0.2 tp1]
+    set second [run_of {128 127} {128 128} 3e-10 1e-6 0.1 tn3]
+    set figures [adc_measure::summary [list $first $second]]
+    list [lmap record [dict get $figures records] {lindex $record 4}] [dict get $figures code_error_lsb] \
+        [dict get $figures codes_off] [format %.1f [dict get $figures power_uw]] \
+        [dict get $figures top_low_v] [dict get $figures top_low_node]
+} {{0 16 15 128 127} 1 2 200.0 0.1 tn3}
+
+test summary-order "the lowest top plate is found in either order" {
+    set first [run_of {0} {0} 1e-10 1e-6 0.1 tn3]
+    set second [run_of {1} {1} 1e-10 1e-6 0.2 tp1]
+    set figures [adc_measure::summary [list $first $second]]
+    list [dict get $figures top_low_v] [dict get $figures top_low_node]
+} {0.1 tn3}
+
+test summary-power-weight "power is energy over the summed windows" {
+    set first [run_of {0} {0} 1e-10 1e-6 0.1 tn3]
+    set second [run_of {1} {1} 5e-10 3e-6 0.2 tp1]
+    format %.1f [dict get [adc_measure::summary [list $first $second]] power_uw]
+} {150.0}
+
+test summary-empty "no run fails" -body {
+    adc_measure::summary {}
+} -returnCodes error -match glob -result "*no run*"
+
+test table-known "the code table lists input, ideal code, code and error" {
+    set path [file join $scratch codes.txt]
+    adc_measure::write_table {{0 -0.0047 1.2 127 128} {0 0.0047 1.2 128 128}} $path
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list [llength $lines] [lindex $lines 1 4] [lindex $lines 2 4]
+} {3 1 0}
 
 cleanupTests
