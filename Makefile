@@ -61,8 +61,18 @@ main: netlists rtl layout
 unit: netlists rtl
 	tclsh tests/all.tcl
 
+# The configurations run side by side, and each one's output is shown whole.
 signoff: netlists rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 test: unit signoff
 	@echo "=== signoff/pending"; cat signoff/pending

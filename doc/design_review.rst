@@ -155,3 +155,91 @@ The following table lists each failing case with its severity and cover.
      - Constrain clock-to-output in the flow and use the routed delay in the
        d_cosim bench.
      - flow_setup with output constraints (later, listed).
+   * - V1
+     - At ss, 1.62 V, 85 C the tail bias falls to about 0.6 of typical and the
+       comparator decides 1 mV in 2.95 ns, at the edge of the 3 ns budget. No
+       corner held that condition.
+     - serious
+     - Corner ss_hot in the lock. COMPARATOR_FIX_V1
+     - Rows comparator_decision and comparator_wrong_decisions of the
+       ``comparator`` bench at every corner, codes_corners at ss_hot (now).
+   * - V2
+     - At ff, 1.98 V, -40 C the samp-to-en and en-to-sec gaps are 0.109 ns
+       and 0.112 ns, and no corner held that condition.
+     - minor
+     - Corner ff_cold in the lock.
+     - The ``phase`` gap rows and codes_corners at ff_cold (now).
+   * - V3
+     - The replica on Y is held in reset, which balances the bound step only
+       if Y's fixed capacitance is half the coarse-phase top parasitics within
+       1 fF. No bench printed either figure.
+     - serious
+     - The ``fine_node`` bench prints the fixed capacitance of X and Y in the
+       bound step and of the coarse-phase node.
+     - Row bound_balance at every corner, on the extracted array (now).
+   * - V4
+     - The fine node used 31.5 of its 32 fF before any wiring was drawn.
+     - minor
+     - Switch row along the array's edge and buses on the shortest path,
+       fine_node row judged on the extracted array, attempts recorded.
+     - Row fine_node_capacitance on the extracted array (now). FINE_NODE_STATUS
+   * - V5
+     - The gated DNL ran without the trimmed offset of each mismatch sample.
+     - serious
+     - The trim bench runs the model's code-edge search for each trimmed
+       sample on the extracted capacitances.
+     - Per-sample DNL and missing-code rows of the ``trim`` bench (later).
+   * - V6
+     - The held inputs sit at code centres, which hides up to half an LSB of
+       transfer error.
+     - minor
+     - None for the row. The adc bench prints how many inputs are off their
+       code at every corner.
+     - codes_off of the ``adc`` bench (now); the model's code edges (later).
+   * - V7
+     - At ff, 1.98 V, -40 C nine of 128 decisions inside the converter went
+       against settled inputs of 2.3 to 4.0 mV, in a pattern like a memory of
+       the last decision. The comparator bench passed because its input
+       alternated in sign.
+     - serious
+     - COMPARATOR_FIX_V7
+     - History cases of the ``comparator`` bench under comparator_wrong_decisions
+       at every corner, codes_off and codes_corners at ff_cold (now).
+   * - W1
+     - The kit's MIM mismatch (1.04 % for one 16 fF unit) gives about 0.33 LSB
+       sigma of DNL at mid-scale, five times the plan's figure.
+     - serious
+     - The locked dnl row is judged on extracted ratios, the DNL yield with the
+       random term is printed apart, and the unit's size is one parameter of
+       the layout script.
+     - ``layout/split_array.tcl`` unit parameter (now); the model's yield view
+       and the trim bench's per-sample DNL with its MIM draw (later).
+   * - W2
+     - A ratio row on the coarse weight alone misses a top route that moves
+       the fine weight by 4 %.
+     - serious
+     - Both weights of every section against their multiples of the mean
+       unit, within 0.15 %.
+     - Row section_ratio of ``signoff/split_array.toml`` and its planted fault
+       fault_layout (now).
+   * - W3
+     - No run covered the crossings of the specification's ranges outside the
+       locked corners, where V1, V2 and V7 were found.
+     - serious
+     - The comparator, phase, sampler, fine_node and trim benches run at
+       seven crossings by ``make crossings``.
+     - Generated table ``doc/crossings.md`` (now), each miss mended or listed
+       in ``signoff/pending``.
+   * - W4
+     - Five corners, the extracted array, the model and four faults overrun
+       CI's 30 minutes.
+     - serious
+     - The adc bench runs its inputs in four parallel runs, the two
+       configurations run side by side, and faults aim at short benches.
+     - CI wall time and each bench's CPU time in the README (now).
+   * - W5
+     - The d_cosim delay would have been a constant typed by hand, and skew
+       between control outputs was unchecked.
+     - serious
+     - A clock-to-output window set once and read by the flow and the decks.
+     - flow_setup, flow_hold and the phase rows (later).
