@@ -1,5 +1,5 @@
 * ============================================================================
-* comparator.sp  decision time of the comparator for 1 mV
+* comparator.sp  decisions of the comparator with input history
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -19,10 +19,7 @@ Xclock clk_driver vss vss vdd vdd comp_clk sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Fine-phase source on each input
 * ----------------------------------------------------------------------------
-* The sign of the 1 mV input alternates every decision, so each decision
-* flips the output latch and every decision time can be read.
-Vinp  inp_source 0 PULSE(0.5005 0.4995 9.8n 100p 100p 10.3n 20.8n)
-Vinn  inn_source 0 PULSE(0.4995 0.5005 9.8n 100p 100p 10.3n 20.8n)
+.include benches/comparator_cases.inc
 
 * switch resistance
 Xrp   inp_source inp vss sky130_fd_pr__res_high_po W=0.69 L=5
@@ -47,7 +44,7 @@ Xload_n out_b vss vss vdd vdd decision_b sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-tran 5p 74.8n
+tran 5p 216n
 .endc
 
 .include benches/comparator_measure.inc

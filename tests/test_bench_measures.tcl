@@ -64,6 +64,8 @@ proc present {found names} {
 # comparator
 # ----------------------------------------------------------------------------
 
+set comparator_figures {wrong_decisions decision_ns decision_positive_ns decision_negative_ns}
+
 test comparator-positive-worse "slow rise, slowest positive decision first" -body {
     misses [figures comparator_rise_slow.sp] {
         wrong_decisions      0   0
@@ -82,30 +84,63 @@ test comparator-negative-worse "slow fall, slowest negative decision first" -bod
     }
 } -result {}
 
-test comparator-inverted "swapped outputs give no decision time" -body {
-    set found [figures comparator_inverted.sp]
-    list [present $found decision_ns] [dict get $found wrong_decisions]
-} -result {{} 7}
+test comparator-positive-late "slowest positive decision after a large input, last" -body {
+    misses [figures comparator_rise_late.sp] {
+        wrong_decisions      0   0
+        decision_positive_ns 1.2 0.02
+        decision_negative_ns 0.5 0.02
+        decision_ns          1.2 0.02
+    }
+} -result {}
+
+test comparator-negative-late "slowest negative decision among repeated signs, last" -body {
+    misses [figures comparator_fall_late.sp] {
+        wrong_decisions      0   0
+        decision_positive_ns 0.5 0.02
+        decision_negative_ns 1.2 0.02
+        decision_ns          1.2 0.02
+    }
+} -result {}
+
+test comparator-memory "a pull toward the last decision is counted" -body {
+    present [figures comparator_memory.sp] $comparator_figures
+} -result {wrong_decisions=10}
+
+test comparator-memory-against "a push away from the last decision fails the repeated signs" -body {
+    present [figures comparator_memory_against.sp] $comparator_figures
+} -result {wrong_decisions=5}
+
+test comparator-input-memory "0.5 % of the last input fails only after large inputs" -body {
+    present [figures comparator_input_memory.sp] $comparator_figures
+} -result {wrong_decisions=2}
+
+test comparator-inverted "swapped outputs are all wrong" -body {
+    present [figures comparator_inverted.sp] $comparator_figures
+} -result {wrong_decisions=21}
 
 test comparator-falling-edge "a decision on the falling edge gives no time" -body {
-    present [figures comparator_falling_edge.sp] decision_ns
-} -result {}
+    present [figures comparator_falling_edge.sp] $comparator_figures
+} -result {wrong_decisions=12}
 
 test comparator-stuck "an output that never switches gives no time" -body {
-    present [figures comparator_stuck.sp] decision_ns
-} -result {}
+    present [figures comparator_stuck.sp] $comparator_figures
+} -result {wrong_decisions=10}
 
 test comparator-unclocked "an output that moves before the clock gives no time" -body {
-    present [figures comparator_unclocked.sp] {decision_ns decision_positive_ns decision_negative_ns}
-} -result {}
+    present [figures comparator_unclocked.sp] $comparator_figures
+} -result {wrong_decisions=0}
 
 test comparator-no-output "a deck without out gives no time" -body {
-    present [figures comparator_no_output.sp] {decision_ns wrong_decisions}
-} -result {wrong_decisions=7}
+    present [figures comparator_no_output.sp] $comparator_figures
+} -result {wrong_decisions=21}
 
 test comparator-no-clock "a deck without comp_clk gives no time" -body {
-    present [figures comparator_no_clock.sp] {decision_ns wrong_decisions}
-} -result {wrong_decisions=7}
+    present [figures comparator_no_clock.sp] $comparator_figures
+} -result {wrong_decisions=21}
+
+test comparator-input-offset "inputs off the expected sequence give no figure" -body {
+    present [figures comparator_input_offset.sp] $comparator_figures
+} -result {}
 
 # ----------------------------------------------------------------------------
 # sampler

@@ -1,20 +1,19 @@
 * ============================================================================
-* comparator_fall_slow.sp  rise 0.7 ns, fall 1.2 ns, slow decisions late
+* comparator_fall_slow.sp  rise 0.7 ns, fall 1.2 ns, slow decisions early
 * ============================================================================
 
-.param rise_ns=0.5 fall_ns=0.9
-.param shift0=0 shift1=0.3 shift2=0 shift3=0 shift4=0 shift5=0 shift6=0.2
+.param rise_ns=0.5 fall_ns=0.9 memory_mv=0 input_memory=0 falling_edge=0
+.param slow_edge=1 slow_ns=0.3 slower_edge=6 slower_ns=0.2
 
 .include comparator_stand_in.inc
 
-* clock, flop and outputs
+* clock and outputs
 vclock comp_clk 0 pulse(0 1.8 2n 100p 100p 5.1n 10.4n)
-aflop  sign_digital flop_clock_digital null null q q_b flop
 adrive [q q_b] [out out_b] drive
 
 .control
 set num_threads=1
-tran 5p 74.8n
+tran 5p 216n
 .endc
 
 .include ../../benches/comparator_measure.inc

@@ -2,21 +2,18 @@
 * comparator_no_output.sp  stand-in whose output is not named out
 * ============================================================================
 
-.param rise_ns=0.9 fall_ns=0.5
-.param shift0=0 shift1=0 shift2=0 shift3=0 shift4=0 shift5=0 shift6=0
+.param rise_ns=0.9 fall_ns=0.5 memory_mv=0 input_memory=0 falling_edge=0
+.param slow_edge=-1 slow_ns=0 slower_edge=-1 slower_ns=0
 
 .include comparator_stand_in.inc
 
-* clock
-vclock comp_clk 0 pulse(0 1.8 2n 100p 100p 5.1n 10.4n)
-
 * outputs under other names
-aflop  sign_digital flop_clock_digital null null q q_b flop
+vclock comp_clk 0 pulse(0 1.8 2n 100p 100p 5.1n 10.4n)
 adrive [q q_b] [decision decision_b] drive
 
 .control
 set num_threads=1
-tran 5p 74.8n
+tran 5p 216n
 .endc
 
 .include ../../benches/comparator_measure.inc
