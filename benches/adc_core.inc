@@ -205,8 +205,12 @@ xbuf_dn15      dn15_l vss vss vdd_logic vdd_logic dn15 sky130_fd_sc_hd__buf_2
 .save v(xdut.xarray.tn0) v(xdut.xarray.tn1) v(xdut.xarray.tn2) v(xdut.xarray.tn3) v(xdut.xarray.tn4) v(xdut.xarray.tn5) v(xdut.xarray.tn6) v(xdut.xarray.tn7)
 .save v(xdut.xarray.tn8) v(xdut.xarray.tn9) v(xdut.xarray.tn10) v(xdut.xarray.tn11) v(xdut.xarray.tn12) v(xdut.xarray.tn13) v(xdut.xarray.tn14) v(xdut.xarray.tn15)
 
+* The step is held to 40 ps because the comparator latch regenerates with a
+* time constant of about 28 ps at ff_cold. Trapezoidal steps longer than twice
+* that constant reverse the growth of its imbalance and can flip a small
+* decision, as 100 ps steps did there.
 .options klu
-.tran 100p {tstart + (12*conversions + 5)*tclk}
+.tran 100p {tstart + (12*conversions + 5)*tclk} 0 40p
 
 .control
 set num_threads=1

@@ -13,13 +13,56 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=clk_b}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {2x n, drives tail switch and resets} -60 50 0 0 0.2 0.2 {}
+T {2x n, drives tail switch and hold} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=clk_b}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=clk}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {fast fall starts evaluation} 360 50 0 0 0.2 0.2 {}
+T {hold of the first-stage reset} 840 -120 0 0 0.5 0.5 {}
+C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R3 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 -30 0 1 {name=lh1 lab=clk_b}
+C {devices/lab_pin.sym} 840 30 0 1 {name=lh2 lab=hold_rc}
+C {devices/lab_pin.sym} 820 0 0 0 {name=lh3 lab=vss}
+T {about 0.3 ns with the NOR input at ff_cold} 780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=M44 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=lh41 lab=vdd}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=lh42 lab=clk_b}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=lh43 lab=hold_mid}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=lh44 lab=vdd}
+T {NOR of clk_b and its delay, 2x p in series} 1200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=M45 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=lh51 lab=hold_mid}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=lh52 lab=hold_rc}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=lh53 lab=hold}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=lh54 lab=vdd}
+T {2x p in series} 1620 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 220 0 1 {name=lh61 lab=hold}
+C {devices/lab_pin.sym} -20 250 0 0 {name=lh62 lab=clk_b}
+C {devices/lab_pin.sym} 20 280 0 1 {name=lh63 lab=vss}
+C {devices/lab_pin.sym} 20 250 0 1 {name=lh64 lab=vss}
+T {starts the reset at once} -60 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 250 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 220 0 1 {name=lh71 lab=hold}
+C {devices/lab_pin.sym} 400 250 0 0 {name=lh72 lab=hold_rc}
+C {devices/lab_pin.sym} 440 280 0 1 {name=lh73 lab=vss}
+C {devices/lab_pin.sym} 440 250 0 1 {name=lh74 lab=vss}
+T {minimum} 360 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 250 0 0 {name=M48 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 220 0 1 {name=lh81 lab=vdd}
+C {devices/lab_pin.sym} 820 250 0 0 {name=lh82 lab=hold}
+C {devices/lab_pin.sym} 860 280 0 1 {name=lh83 lab=hold_b}
+C {devices/lab_pin.sym} 860 250 0 1 {name=lh84 lab=vdd}
+T {drives both reset gates} 780 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 250 0 0 {name=M49 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 220 0 1 {name=lh91 lab=hold_b}
+C {devices/lab_pin.sym} 1240 250 0 0 {name=lh92 lab=hold}
+C {devices/lab_pin.sym} 1280 280 0 1 {name=lh93 lab=vss}
+C {devices/lab_pin.sym} 1280 250 0 1 {name=lh94 lab=vss}
+T {sharp fall releases dp and dn} 1200 300 0 0 0.2 0.2 {}
+T {The reset of dp and dn ends about 0.3 ns after the tail turns on, so that the first stage integrates only after the kick of the tail on the floating fine node has settled.} 0 330 0 0 0.2 0.2 {}
 T {tail bias from vref} 0 380 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=M3 L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l9 lab=bias_ref}
@@ -41,8 +84,8 @@ C {devices/capa.sym} 1260 500 0 0 {name=C2 m=1 value=12f footprint=1206 device="
 C {devices/lab_pin.sym} 1260 470 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 1260 530 0 1 {name=l20 lab=vss}
 T {bottom plate of C1, est.} 1200 550 0 0 0.2 0.2 {}
-T {The tail current must rise by 60 to 90 % from 27 C to -40 C to hold the pair overdrive and the trim step.} 0 620 0 0 0.2 0.2 {}
-T {The reference current sets bias_n across R1, and M41 near its threshold multiplies the rise.} 0 645 0 0 0.2 0.2 {}
+T {To hold the pair overdrive and the trim step, the tail current must rise by about 90 % from 27 C to -40 C and fall by no more than about 25 % at 85 C.} 0 620 0 0 0.2 0.2 {}
+T {M41 near its threshold gives the rise at cold, and the flat current of M43 from vref through R2 holds the tail at 85 C.} 0 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=M39 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 720 0 1 {name=lb1 lab=vdd}
 C {devices/lab_pin.sym} -20 750 0 0 {name=lb2 lab=bias_ref}
@@ -55,24 +98,41 @@ C {devices/lab_pin.sym} 400 750 0 0 {name=lb6 lab=bias_ref}
 C {devices/lab_pin.sym} 440 780 0 1 {name=lb7 lab=bias_n}
 C {devices/lab_pin.sym} 440 750 0 1 {name=lb8 lab=vdd}
 T {1:1 copy into R1, 32 um2 as M39} 360 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 750 0 0 {name=R1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 750 0 0 {name=R1 W=0.35 L=270 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 720 0 1 {name=lb9 lab=bias_n}
 C {devices/lab_pin.sym} 840 780 0 1 {name=lb10 lab=vss}
 C {devices/lab_pin.sym} 820 750 0 0 {name=lb11 lab=vss}
-T {about 1 V at 4 uA, poly nearly flat in temperature} 780 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 750 0 0 {name=M41 L=4 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {about 1.1 V at 4 uA, poly nearly flat in temperature} 780 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 750 0 0 {name=M41 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=lb12 lab=bias_p}
 C {devices/lab_pin.sym} 1240 750 0 0 {name=lb13 lab=bias_n}
 C {devices/lab_pin.sym} 1280 780 0 1 {name=lb14 lab=vss}
 C {devices/lab_pin.sym} 1280 750 0 1 {name=lb15 lab=vss}
-T {about 7 uA, 1.6x at -40 C, 0.6x at 85 C} 1200 800 0 0 0.2 0.2 {}
+T {about 7 uA, 2.3x at -40 C, 0.6x at 85 C} 1200 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 500 0 0 {name=R2 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 470 0 1 {name=lb16 lab=vref}
+C {devices/lab_pin.sym} 1680 530 0 1 {name=lb17 lab=bias_q}
+C {devices/lab_pin.sym} 1660 500 0 0 {name=lb18 lab=vss}
+T {about 3 uA, vref less one Vgs} 1620 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 750 0 0 {name=M42 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 720 0 1 {name=lb19 lab=bias_q}
+C {devices/lab_pin.sym} 1660 750 0 0 {name=lb20 lab=bias_q}
+C {devices/lab_pin.sym} 1700 780 0 1 {name=lb21 lab=vss}
+C {devices/lab_pin.sym} 1700 750 0 1 {name=lb22 lab=vss}
+T {diode, long for matching} 1620 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 750 0 0 {name=M43 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 720 0 1 {name=lb23 lab=bias_p}
+C {devices/lab_pin.sym} 2080 750 0 0 {name=lb24 lab=bias_q}
+C {devices/lab_pin.sym} 2120 780 0 1 {name=lb25 lab=vss}
+C {devices/lab_pin.sym} 2120 750 0 1 {name=lb26 lab=vss}
+T {1:1 copy into bias_p, nearly flat in temperature} 2040 800 0 0 0.2 0.2 {}
 T {clocked tail} 0 880 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=M5 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l22 lab=bias_p}
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l23 lab=tail_top}
 C {devices/lab_pin.sym} 20 1000 0 1 {name=l24 lab=vdd}
-T {mirror output, 8 units, about 60 uA tail} -60 1050 0 0 0.2 0.2 {}
+T {mirror output, 8 units, about 100 uA tail at tt} -60 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1000 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 970 0 1 {name=l25 lab=tail_top}
 C {devices/lab_pin.sym} 400 1000 0 0 {name=l26 lab=clk_b}
@@ -98,16 +158,16 @@ C {devices/lab_pin.sym} 440 1500 0 1 {name=l38 lab=tail}
 T {3 um2 for 9 mV rms offset} 360 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1500 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1470 0 1 {name=l39 lab=dp}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l40 lab=clk_b}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l40 lab=hold_b}
 C {devices/lab_pin.sym} 860 1530 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 860 1500 0 1 {name=l42 lab=vss}
-T {clears dp within reset} 780 1550 0 0 0.2 0.2 {}
+T {clears dp within reset, held into evaluation} 780 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1500 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1470 0 1 {name=l43 lab=dn}
-C {devices/lab_pin.sym} 1240 1500 0 0 {name=l44 lab=clk_b}
+C {devices/lab_pin.sym} 1240 1500 0 0 {name=l44 lab=hold_b}
 C {devices/lab_pin.sym} 1280 1530 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1280 1500 0 1 {name=l46 lab=vss}
-T {clears dn within reset} 1200 1550 0 0 0.2 0.2 {}
+T {clears dn within reset, held into evaluation} 1200 1550 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1760 0 0 {name=C4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l47 lab=dp}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l48 lab=vss}

@@ -50,3 +50,38 @@ The attempts are listed in the following table. The worst residual is given at -
 | 3 | attempt 2 with the reference mirror at 8/4 | 1.516 / 2.297 mV | up to 20.1 mV | -30.2 to +5.6 % / -10.5 to +3.8 % over the samples | 1.43 ns | 31.5 fF |
 
 Attempt 1 shrank the residual of sample 25 but raised the fine node above its 32 fF limit, so it was reverted. Attempt 3 is kept. Its bias draws about 12 to 15 uA at the trim condition instead of 7.6 uA, and about 21 to 27 uA at -40 C. Its decision time at tt is 1.43 ns, and the comparator bench reads zero wrong decisions at tt and ss_cold.
+
+## 4 Comparator at fast-cold and slow-hot
+
+At ff, 1.98 V, -40 C the adc bench returned 9 of its 16 inputs one code off, and at ss, 1.62 V, 85 C the comparator decided 1 mV in 2.95 ns against its 3 ns limit. Both were worked on together, because the tail bias sets the slow-hot speed and the length of the fast-cold integration. The converter reruns used its first conversion (110 ns) or its first six (670 ns) at ff_cold, which hold 3 of the 9 wrong decisions of the full run. Every figure comes from the schematic with wire loads.
+
+The attempts on the fast-cold decisions are listed in the following table. Steps are counted against the same deck with the 100 ps step.
+
+| Attempt | Change | Figures | Result |
+|---|---|---|---|
+| 1 | comparator alone with the history cases at 0.1, 0.3 and 1 mV | no wrong decision at ff_cold | no memory of 0.1 mV in the comparator |
+| 2 | converter with `trtol=1` | first conversion: same steps, decision 5 still wrong | no effect |
+| 3 | converter with `reltol=1e-4` | first conversion right, 1.8 times the steps | not kept |
+| 4 | converter with `chgtol=1e-16` | first conversion right, 2.3 times the steps | not kept |
+| 5 | converter with `method=gear` | six conversions right, 1.2 times the steps | not kept, backward differences damp the latch's regeneration instead of resolving it |
+| 6 | converter step at most 50, 25 and 10 ps | six conversions right and equal to each other, 1.5, 2.4 and 5.7 times the steps | 40 ps kept, below twice the latch time constant of about 28 ps |
+| 7 | full run with 40 ps steps and the slow-hot bias of attempt 5 below | 3 of 140 decisions wrong (2.3 to 2.7 mV in the b5 and b6 steps), 2 codes one off; decision 5 stays wrong with 10 ps steps | kickback of the tail, attempts 8 to 10 |
+| 8 | reset gates of dp and dn fed through a resistor of 30 or 60 um | first conversion wrong with 30 um; right with 60 um, though the first stage first built up 1.4 mV of the wrong sign | not kept, the reset fades and integration starts inside the kick |
+| 9 | reset held by the resistor and two inverters, 60, 90 and 120 um | first conversion right; 2.14, 2.29 and 2.46 ns at ss_hot | replaced by attempt 10 |
+| 10 | reset held by a NOR of clk_b and its copy through 45, 60 or 80 um, which also starts the reset at once | first conversion right; 2.13, 2.19 and 2.30 ns at ss_hot | 80 um kept |
+
+With attempt 10 the full run at ff_cold takes all 140 decisions right and returns every code, and the comparator bench reads zero wrong decisions at every corner.
+
+The attempts on the slow-hot decision time are listed in the following table. The trim step change is that of the nominal device from 1.8 V, 27 C to 1.62 V, slow corner. The decision time is the comparator bench's at ss_hot, with alternating signs only for attempts 1, 3 and 4 and with the history cases for the others.
+
+| Attempt | Change | Decision at ss_hot | Step change, -40 / 85 C | Result |
+|---|---|---|---|---|
+| 0 | starting point, tail from M41 alone | 2.95 ns, 2.98 ns with the history cases | +2.6 / -7.7 % | |
+| 1 | ideal current of 4.2, 5.4, 7 and 8.5 uA into the bias diode | 2.95, 2.43, 2.01 and 1.76 ns | 5.4 uA holds the step at 85 C | sizing study |
+| 2 | R1 of 350 and 450 um with M41 from 0.6 to 1.25 um wide | | the current at 85 C stays at 0.60 times the 27 C value, only the cold rise shrinks | rejected |
+| 3 | flat branch from vref (R2 120 um, M42 and M43 2/4), R1 250 um, M41 1 um | 2.04 ns | -8.1 / -1.1 % | not sampled |
+| 4 | R2 160 um, R1 250 um, M41 1.1 um | 2.11 ns | -5.8 / -2.3 % | not sampled |
+| 5 | R2 160 um, R1 270 um, M41 1 um | 1.99 ns | -7.8 / -3.3 %, 30 samples 2.141 / 1.703 mV | kept |
+| 6 | attempt 5 with the reset hold of fast-cold attempt 10 | 2.30 ns | 30 samples 2.328 / 1.703 mV | kept |
+
+The trim row holds at 2.328 mV at -40 C and 1.703 mV at 85 C over its 30 samples, against 1.516 mV and 2.297 mV before.
