@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-.PHONY: all main netlists rtl layout layout-plot test unit signoff
+.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff
 
 all: main
 
@@ -42,6 +42,10 @@ $(LAYOUT): layout/split_array.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/split_array.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+# Rewrites the trim table of layout/split_array.tcl, a few minutes; not in CI
+layout-calibrate: netlists
+	tclsh layout/calibrate_lanes.tcl
 
 layout-plot: $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl > build/layout-plot.log 2>&1 || { tail -20 build/layout-plot.log; exit 1; }
