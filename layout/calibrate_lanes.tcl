@@ -98,15 +98,17 @@ proc calibrate::worst {weights} {
     return [list [expr {abs($error)}] [join $key ,]]
 }
 
-# New trims that bring every section to the per-unit weight of the section
-# with the least trim, whose weight depends least on the slope taken.
+# New trims that bring every section to the per-unit weight that the section
+# with the least trim would have without it, since its weight depends least
+# on the slope taken.
 proc calibrate::step {table weights slopes} {
     set least [tcl::mathfunc::min {*}[dict values $table]]
     set target 0.0
     dict for {key trim} $table {
         if {$trim < $least + 1.0} {
             set units [lindex $ratio::units [lindex [split $key ,] 1]]
-            set target [expr {max($target, [dict get $weights $key] / $units)}]
+            set bare [expr {[dict get $weights $key] - [dict get $slopes $key] * $trim}]
+            set target [expr {max($target, $bare / $units)}]
         }
     }
     set result [dict create]
@@ -192,7 +194,7 @@ proc calibrate::run {} {
         lassign [worst $weights] error key
         puts [format "round %d: worst fine error %.4f %% on %s, trim %.2f um, slope %.3f fF/um" \
             $round $error $key [dict get $table $key] [dict get $slopes $key]]
-        if {$error < $tolerance} {
+        if {$error < $tolerance && [tcl::mathfunc::min {*}[dict values $table]] < 1.0} {
             return $error
         }
         if {$previous ne {}} {

@@ -86,10 +86,10 @@ test calibrate-step-exact "on the true slope one step levels every section" -bod
     set slopes [dict map {key value} $table {expr {0.2}}]
     set next [calibrate::step $table $weights $slopes]
     lassign [calibrate::worst [linear $next 0.2 {p,4 0.6 n,9 -0.4 p,2 0.1}]] error
-    list [near $error 0 1e-9] [near [dict get $next p,4] 5.0 1e-9] [near [dict get $next n,9] 34.0 1e-9]
+    list [near $error 0 1e-9] [near [dict get $next p,4] 0.0 1e-9] [near [dict get $next n,9] 14.0 1e-9]
 } -result {1 1 1}
 
-test calibrate-step-least "the section with the least trim sets the level, in either order" -body {
+test calibrate-step-least "the section with the least trim sets the level without its trim, in either order" -body {
     set results {}
     foreach order {{p,0 p,1} {p,1 p,0}} {
         set table [dict create]
@@ -106,7 +106,7 @@ test calibrate-step-least "the section with the least trim sets the level, in ei
         lappend results [format %.2f [dict get $next p,1]] [format %.2f [dict get $next p,0]]
     }
     set results
-} -result {0.50 2.10 0.50 2.10}
+} -result {0.00 1.60 0.00 1.60}
 
 test calibrate-step-floor "a trim is never negative" -body {
     set table [uniform 1.0]
