@@ -160,6 +160,16 @@ proc ratio::deck {header netlist ports phase vdd} {
                 "echo \"RESULT coarse $net \$&weight\"" \
                 "alter @v$net\[acmag\] = 0" "destroy all"
         }
+
+        # whole top node of each side, both buses driven
+        dict for {side pair} $buses {
+            lassign $pair bus_x bus_y
+            lappend lines "alter @v$bus_x\[acmag\] = 1" "alter @v$bus_y\[acmag\] = 1" \
+                "ac lin 1 $frequency $frequency" \
+                "let total = -imag(i(v$bus_x) + i(v$bus_y)) * $scale" \
+                "echo \"RESULT top $side \$&total\"" \
+                "alter @v$bus_x\[acmag\] = 0" "alter @v$bus_y\[acmag\] = 0" "destroy all"
+        }
     }
     lappend lines "echo \"RESULT end $phase\"" ".endc" ".end"
     return [join $lines \n]
@@ -209,7 +219,7 @@ proc ratio::parse {text} {
                 lappend ends [lindex $words 1]
                 continue
             }
-            fine - coarse {
+            fine - coarse - top {
                 if {[llength $words] != 3} {
                     error "garbled line: $line"
                 }
@@ -248,6 +258,11 @@ proc ratio::parse {text} {
     foreach net [bottom_nets] {
         if {![dict exists $results [list coarse $net]]} {
             error "no coarse weight of $net"
+        }
+    }
+    foreach side {p n} {
+        if {![dict exists $results [list top $side]]} {
+            error "no coarse-phase top node of side $side"
         }
     }
     return $results
@@ -293,6 +308,29 @@ proc ratio::worst {errors} {
         }
     }
     return [list $worst_key $worst]
+}
+
+# Coarse-phase attenuation of each side, the sum of its coarse weights over
+# its whole top node. Returns the side that attenuates most, its top node in
+# fF and its attenuation.
+proc ratio::attenuation {results} {
+    variable bottoms
+    set worst {}
+    foreach side {p n} {
+        set weights 0.0
+        for {set k 0} {$k < 16} {incr k} {
+            set weights [expr {$weights + [dict get $results [list coarse [dict get $bottoms $side]$k]]}]
+        }
+        set top [dict get $results [list top $side]]
+        if {$top <= 0} {
+            error "top node of side $side is not positive: $top"
+        }
+        set ratio [expr {$weights / $top}]
+        if {$worst eq {} || $ratio < [lindex $worst 2]} {
+            set worst [list $side $top $ratio]
+        }
+    }
+    return $worst
 }
 
 proc ratio::figures {results} {
@@ -349,16 +387,20 @@ proc ratio::figures {results} {
         set own_max [expr {max($own_max, abs([lindex $entry 0]))}]
     }
 
+    lassign [attenuation $results] top_side top_total top_ratio
+
     return [dict create \
-        section_error_pct [format %.4f [expr {abs($worst($kind))}]] \
-        fine_error_pct    [format %.4f [expr {abs($worst(fine))}]] \
-        coarse_error_pct  [format %.4f [expr {abs($worst(coarse))}]] \
-        fine_unit_ff      [format %.4f $mean(fine)] \
-        coarse_unit_ff    [format %.4f $mean(coarse)] \
-        coupling_max_af   [format %.2f [expr {1000.0 * $coupling}]] \
-        own_gate_max_af   [format %.2f [expr {1000.0 * $own_max}]] \
-        worst_section     "$section_name $kind [format %+.4f $worst($kind)] %" \
-        worst_coupling    "$coupling_net to $coupling_target"]
+        section_error_pct  [format %.4f [expr {abs($worst($kind))}]] \
+        fine_error_pct     [format %.4f [expr {abs($worst(fine))}]] \
+        coarse_error_pct   [format %.4f [expr {abs($worst(coarse))}]] \
+        fine_unit_ff       [format %.4f $mean(fine)] \
+        coarse_unit_ff     [format %.4f $mean(coarse)] \
+        coarse_top_ff      [format %.2f $top_total] \
+        coarse_attenuation [format %.4f $top_ratio] \
+        coupling_max_af    [format %.2f [expr {1000.0 * $coupling}]] \
+        own_gate_max_af    [format %.2f [expr {1000.0 * $own_max}]] \
+        worst_section      "$section_name $kind [format %+.4f $worst($kind)] %" \
+        worst_coupling     "$coupling_net to $coupling_target"]
 }
 
 # Section errors of one kind, for the table of a run

@@ -38,7 +38,7 @@ proc complete_log {} {
     foreach net [ratio::bottom_nets] {
         lappend lines "RESULT coarse $net [expr {16.0 * [lindex $units [string range $net 2 end]]}]"
     }
-    lappend lines "RESULT end coarse"
+    lappend lines "RESULT top p 576.0" "RESULT top n 576.0" "RESULT end coarse"
     return $lines
 }
 
@@ -67,6 +67,23 @@ test ratio-units "the mean units are the 18 fF top node and the 16 fF capacitor"
     list [near [dict get $f fine_unit_ff] 18.0 0.01] [near [dict get $f coarse_unit_ff] 16.0 0.01]
 } -result {1 1}
 
+test ratio-attenuation "the coarse-phase top node and attenuation of the side that attenuates most" -body {
+    set f [run_case ratio_fine_heavy.spice]
+    list [near [dict get $f coarse_top_ff] 576.14 0.01] [near [dict get $f coarse_attenuation] 0.8887 0.0001]
+} -result {1 1}
+
+test ratio-attenuation-order "the side that attenuates most is picked, in either order" -body {
+    set results [dict create]
+    foreach side {p n} {
+        for {set k 0} {$k < 16} {incr k} {
+            dict set results [list coarse b$side$k] [expr {16.0 * [lindex $ratio::units $k]}]
+        }
+    }
+    set a [dict replace $results {top p} 600.0 {top n} 640.0]
+    set b [dict replace $results {top p} 640.0 {top n} 600.0]
+    list [ratio::attenuation $a] [ratio::attenuation $b]
+} -result {{n 640.0 0.8} {p 640.0 0.8}}
+
 test ratio-coupling "the worst coupling to another section's line, in either order" -body {
     set a [run_case ratio_fine_heavy.spice]
     set b [run_case ratio_coarse_heavy.spice]
@@ -89,7 +106,7 @@ test ratio-no-array "a netlist without the array is an error" -body {
 
 test ratio-complete "a complete log parses" -body {
     dict size [ratio::parse [join [complete_log] \n]]
-} -result 65
+} -result 67
 
 test ratio-garbled "a garbled value fails" -body {
     set lines [complete_log]
@@ -115,6 +132,11 @@ test ratio-unfinished "a run that did not reach its end fails" -body {
 
 test ratio-missing-weight "a missing weight fails" -body {
     catch {ratio::parse [join [lreplace [complete_log] 5 5] \n]}
+} -result 1
+
+test ratio-missing-top "a missing coarse-phase top node fails" -body {
+    set lines [complete_log]
+    catch {ratio::parse [join [lsearch -all -inline -not $lines "RESULT top n *"] \n]}
 } -result 1
 
 test ratio-ngspice-error "an ngspice error fails" -body {
