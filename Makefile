@@ -38,8 +38,10 @@ build/sar8_cosim.vvp: rtl/sar8_control.sv rtl/sar8_cosim.sv
 
 layout: $(LAYOUT)
 
+# Magic exits 0 on a script error, so an old GDS must not survive a failed run
 $(LAYOUT): layout/split_array.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/split_array.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; exit 1; }
 
