@@ -50,3 +50,28 @@ The attempts are listed in the following table. The worst residual is given at -
 | 3 | attempt 2 with the reference mirror at 8/4 | 1.516 / 2.297 mV | up to 20.1 mV | -30.2 to +5.6 % / -10.5 to +3.8 % over the samples | 1.43 ns | 31.5 fF |
 
 Attempt 1 shrank the residual of sample 25 but raised the fine node above its 32 fF limit, so it was reverted. Attempt 3 is kept. Its bias draws about 12 to 15 uA at the trim condition instead of 7.6 uA, and about 21 to 27 uA at -40 C. Its decision time at tt is 1.43 ns, and the comparator bench reads zero wrong decisions at tt and ss_cold.
+
+## 4 Fine node on the drawn array
+
+On the extracted array the fixed capacitance of the fine node read 59.9 fF at tt with the P and N switches of a side in one band. Attempt 1 stacked the P band above the N band, so that each bus spans only its own eight switches, and the node read 50.7 fF. The switch devices and the comparator input alone give 22.5 fF, so the 32 fF budget leaves 9.5 fF for the wiring of both buses.
+
+Every attempt below was drawn, passed Magic and KLayout DRC and LVS, had its trim table regenerated with `make layout-calibrate`, and was run with `signoff run signoff/split_array.toml` and `signoff sim signoff/sar8.toml fine_node` at tt and ss_cold. The fine unit is the ratio bench's mean fine weight per unit at tt, and a_c is its coarse_attenuation at tt, the sum of a side's coarse weights over that side's whole top node in the coarse phase (array only, worse side). The a_c of attempts 1 to 3 comes from the same coarse-phase run in a scratch deck, made before the ratio bench printed it. All figures are extracted. The attempts are listed in the following table, with capacitances in fF and the worst section_ratio over tt, ss_cold and ff_hot.
+
+| Attempt | Change | tt | ss_cold | Fine unit | section_ratio | a_c | Result |
+|---|---|---|---|---|---|---|---|
+| 1 | P band stacked above the N band | 50.7 | 51.7 | 38.06 | 0.103 % ff_hot | 0.529 | kept |
+| 2 | Substrate and well taps as one strip on the far side of each band instead of rings beside the bus, well edge 0.45 um from the bus | 48.1 | 49.1 | 38.00 | 0.103 % ff_hot | 0.531 | kept |
+| 3 | Switch source and drain strips on li only, each wire landing through one mcon | 45.9 | 46.8 | 37.95 | 0.103 % ff_hot | 0.531 | kept |
+| 4 | P lanes grouped above the N lanes, no channel shields through the lanes, a spare row between the P and N trim rows, calibration leaves one section without trim | 45.8 | 46.8 | 36.18 | 0.103 % ff_hot | 0.626 | kept |
+| 5 | Attempt 4 with every inner column holding one side | 45.8 | 46.8 | 37.39 | 0.173 % ff_hot | 0.680 | reverted |
+| 6 | Attempt 4 with only the 1-unit rows of the inner columns holding one side | 45.8 | 46.8 | 37.15 | 0.112 % ff_hot | 0.637 | reverted |
+| 7 | pfet sources joined on li, drain on metal1 straight up to the bus | 42.8 | 43.8 | 36.09 | 0.103 % ff_hot | 0.625 | kept |
+| 8 | nfet source taken to its top line on li | 42.6 | 43.6 | 36.06 | 0.103 % ff_hot | 0.625 | kept |
+| 9 | Buses 0.17 um wide instead of 0.3 um | 42.2 | 43.1 | 36.05 | 0.103 % ff_hot | 0.625 | kept |
+| 10 | Switch diffusion contacts over 40 % of each finger | 40.9 | 41.9 | 36.01 | 0.103 % ff_hot | 0.626 | kept |
+
+Attempt 5 turned most of the P-N coupling between top lines into coupling within a side, but the units of the edge rows then carried about 0.18 % more coarse weight than the inner ones, and the 2-unit sections at the edges read 0.145 % at tt and 0.173 % at ff_hot. The same columns with their sides exchanged read 0.145 % at tt before calibration. Attempt 6 kept the coarse weights inside the row but gained only 0.011 in a_c while the fine unit rose by 1 fF. The coarse weights moved by none of the kept attempts, so section_ratio stayed at 0.087 % at tt, 0.073 % at ss_cold and 0.103 % at ff_hot, all on the coarse weight of bn0.
+
+Three changes were tried on the extracted wiring of x_p alone (10.9 fF after attempt 3) and not carried further. Buses on metal3 with a via stack at every drain raised it to 12.5 fF, because the metal4 gate and top lines cross a metal3 bus far closer than a metal1 one and the stacks add metal over the substrate. The pfet row 0.6 um further from the bus raised it to 11.3 fF through the longer drain risers. Removing the vss shield of every switch pair lowered it by 0.1 fF but raised the coupling of tn4 to the gate lines from 0.33 to 0.77 fF.
+
+After attempt 10 the Magic extraction gives x_p 8.2 fF and y_p 9.3 fF of wiring, of which about 3.5 fF and 4.4 fF go to the substrate and well under the bus and the drains, 2.4 fF and 2.5 fF to the isolated top lines at their switches, and 1.2 fF each to gate lines. Removing the comparator from the fine_node deck at tt lowers the node by 4.1 fF. The row stays unmet at 40.9 fF.
