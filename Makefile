@@ -45,7 +45,7 @@ $(LAYOUT): layout/split_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/split_array.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; exit 1; }
 
-# Rewrites the trim table of layout/split_array.tcl, a few minutes; not in CI
+# Rewrites the trim table of layout/split_array.tcl in a few minutes, outside CI
 layout-calibrate: netlists
 	tclsh layout/calibrate_lanes.tcl
 
