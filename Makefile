@@ -11,7 +11,11 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
+<<<<<<< HEAD
 .PHONY: all main netlists rtl layout layout-plot test unit signoff crossings
+=======
+.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff
+>>>>>>> layout
 
 all: main
 
@@ -38,10 +42,16 @@ build/sar8_cosim.vvp: rtl/sar8_control.sv rtl/sar8_cosim.sv
 
 layout: $(LAYOUT)
 
+# Magic exits 0 on a script error, so an old GDS must not survive a failed run
 $(LAYOUT): layout/split_array.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/split_array.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+# Rewrites the trim table of layout/split_array.tcl in a few minutes, outside CI
+layout-calibrate: netlists
+	tclsh layout/calibrate_lanes.tcl
 
 layout-plot: $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl > build/layout-plot.log 2>&1 || { tail -20 build/layout-plot.log; exit 1; }
