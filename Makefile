@@ -11,11 +11,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-<<<<<<< HEAD
-.PHONY: all main netlists rtl layout layout-plot test unit signoff crossings
-=======
-.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff
->>>>>>> layout
+.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff crossings
 
 all: main
 
