@@ -4,7 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts adc_measure.tcl]
-source [file join $root scripts trim_search.tcl]
+source [file join $root scripts kit_cells.tcl]
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -80,7 +80,7 @@ proc log_faults {path} {
 # ----------------------------------------------------------------------------
 
 if {[catch {
-    set cells [trim::kit_cells $library {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}]
+    set cells [kit::cells $library {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}]
     set folders {}
     set pipes {}
     for {set start 0} {$start < [llength $held_codes]} {incr start $per_run} {

@@ -2,6 +2,8 @@
 # trim_search.tcl  comparator trim code and offset search
 # ============================================================================
 
+source [file join [file dirname [info script]] kit_cells.tcl]
+
 namespace eval trim {
     variable trim_vdd        1.8
     variable trim_temp       27
@@ -235,26 +237,6 @@ proc trim::deck {header netlist cells corner_vdd corner_temp} {
 }
 
 # ----------------------------------------------------------------------------
-# Kit cells of the surroundings
-# ----------------------------------------------------------------------------
-
-# The command bench gets the comparator alone, so the two buffer cells are
-# copied from the kit's cell library.
-proc trim::kit_cells {library names} {
-    set file [open $library]
-    set text [read $file]
-    close $file
-    set cells {}
-    foreach name $names {
-        if {![regexp "(?w)^\\.subckt $name .*?^\\.ends" $text cell]} {
-            error "cell $name not found in $library"
-        }
-        lappend cells $cell
-    }
-    return [join $cells \n]
-}
-
-# ----------------------------------------------------------------------------
 # Run and read
 # ----------------------------------------------------------------------------
 
@@ -375,7 +357,7 @@ proc trim::figures {results corner_temp} {
 }
 
 proc trim::run {header netlist library folder corner_vdd corner_temp} {
-    set cells [kit_cells $library {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2}]
+    set cells [kit::cells $library {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2}]
     set deck [deck $header $netlist $cells $corner_vdd $corner_temp]
     return [figures [parse [simulate $deck $folder]] $corner_temp]
 }

@@ -153,10 +153,6 @@ test trim-missing-netlist {a missing netlist fails} -body {
     trim::run $header [file join $folder none.spice] $library $folder 1.62 -40
 } -returnCodes error -match glob -result *
 
-test trim-missing-cell {a cell library without the buffers fails} -body {
-    trim::kit_cells $netlist {sky130_fd_sc_hd__buf_1}
-} -returnCodes error -match glob -result {cell sky130_fd_sc_hd__buf_1 not found*}
-
 # ----------------------------------------------------------------------------
 # Reading the log
 # ----------------------------------------------------------------------------
