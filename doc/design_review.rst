@@ -160,7 +160,9 @@ The following table lists each failing case with its severity and cover.
        comparator decides 1 mV in 2.95 ns, at the edge of the 3 ns budget. No
        corner held that condition.
      - serious
-     - Corner ss_hot in the lock. COMPARATOR_FIX_V1
+     - Corner ss_hot in the lock. A second tail bias branch from vref
+       through a poly resistor adds a current nearly flat in temperature, so
+       the tail keeps about 0.7 of its 27 C current at 85 C.
      - Rows comparator_decision and comparator_wrong_decisions of the
        ``comparator`` bench at every corner, codes_corners at ss_hot (now).
    * - V2
@@ -182,7 +184,9 @@ The following table lists each failing case with its severity and cover.
      - minor
      - Switch row along the array's edge and buses on the shortest path,
        fine_node row judged on the extracted array, attempts recorded.
-     - Row fine_node_capacitance on the extracted array (now). FINE_NODE_STATUS
+     - Row fine_node_capacitance on the extracted array (now). It reads
+       40.9 fF at tt after ten drawn attempts and stands in
+       ``signoff/pending``.
    * - V5
      - The gated DNL ran without the trimmed offset of each mismatch sample.
      - serious
@@ -202,7 +206,10 @@ The following table lists each failing case with its severity and cover.
        the last decision. The comparator bench passed because its input
        alternated in sign.
      - serious
-     - COMPARATOR_FIX_V7
+     - Two causes. The adc bench's 100 ps step exceeded twice the latch time
+       constant (about 28 ps), so the bench now holds its step to 40 ps. The
+       tail's kick on the floating fine node was integrated, so the
+       first-stage reset now ends about 0.3 ns after the tail turns on.
      - History cases of the ``comparator`` bench under comparator_wrong_decisions
        at every corner, codes_off and codes_corners at ff_cold (now).
    * - W1
