@@ -110,3 +110,47 @@ Attempt 5 turned most of the P-N coupling between top lines into coupling within
 Three changes were tried on the extracted wiring of x_p alone (10.9 fF after attempt 3) and not carried further. Buses on metal3 with a via stack at every drain raised it to 12.5 fF, because the metal4 gate and top lines cross a metal3 bus far closer than a metal1 one and the stacks add metal over the substrate. The pfet row 0.6 um further from the bus raised it to 11.3 fF through the longer drain risers. Removing the vss shield of every switch pair lowered it by 0.1 fF but raised the coupling of tn4 to the gate lines from 0.33 to 0.77 fF.
 
 After attempt 10 the Magic extraction gives x_p 8.2 fF and y_p 9.3 fF of wiring, of which about 3.5 fF and 4.4 fF go to the substrate and well under the bus and the drains, 2.4 fF and 2.5 fF to the isolated top lines at their switches, and 1.2 fF each to gate lines. Removing the comparator from the fine_node deck at tt lowers the node by 4.1 fF. The row stays unmet at 40.9 fF.
+
+## 7 Comparator and trim at the crossings
+
+The crossing table in Crossings outside the locked corners was made with the comparator of commit 3e34465, whose tail was biased by M41 alone. It held two misses of the comparator. At ss_low_rc_hot the comparator bench gave wrong decisions and no decision time. At ss_low_rc_cold the trim search left 14.2 mV without mismatch, and up to 49.0 mV on 30 mismatch samples at -40 C.
+
+The comparator bench and the trim_nominal bench were run again at all seven crossings on the schematic of commit a1db76d, which holds the flat bias branch through R2 and the reset hold through R3 of section 4. Each run used the command that `scripts/crossings.tcl` gives for it, one crossing at a time. The figures are listed in the following table. The trim step is that of the nominal device at the trim condition (its own process and passives, 1.8 V, 27 C), and its change and the bias reading at the crossing come from the same trim_nominal run.
+
+| Crossing | Decision | Wrong decisions | trim_offset_nominal | Trim step | Step change | Bias, trim / crossing |
+|---|---|---|---|---|---|---|
+| ss_high_vdd_cold | 1.241 ns | 0 | 0.016 mV | 2.594 mV | +12.0 % | 16.8 / 29.2 uA |
+| ff_low_vdd_hot   | 1.359 ns | 0 | 0.016 mV | 3.688 mV | -2.5 %  | 22.1 / 17.0 uA |
+| ff_low_vdd_cold  | 1.049 ns | 0 | 0.016 mV | 3.688 mV | -5.1 %  | 22.1 / 36.5 uA |
+| ss_low_rc_cold   | 2.103 ns | 0 | 0.016 mV | 2.500 mV | -12.5 % | 12.7 / 17.7 uA |
+| ss_low_rc_hot    | 2.574 ns | 0 | 0.016 mV | 2.500 mV | +2.5 %  | 12.7 / 10.8 uA |
+| ff_high_rc_cold  | 0.793 ns | 0 | 0.016 mV | 3.844 mV | +4.9 %  | 33.7 / 107.1 uA |
+| ff_high_rc_hot   | 1.055 ns | 0 | 0.016 mV | 3.844 mV | +4.1 %  | 33.7 / 24.8 uA |
+
+The trim bench with its 30 mismatch samples at ss_low_rc_cold and -40 C left 2.078 mV at most (sample 12) against the 4 mV limit, from offsets of 0.20 to 16.45 mV before trim. The trim step of the samples changed by -13.6 % to -8.7 % from the trim condition, and their bias read 12.4 to 13.2 uA there.
+
+Every row met its limit, so no attempt was made on the circuit. The reason the slow crossings with low resistors now hold was read from a copy of the comparator bench with zero-volt probes in series with M41 and M43, in reset just before the second decision. The following table compares ss_low_rc_hot with the locked ss_hot.
+
+| Figure | ss_hot | ss_low_rc_hot |
+|---|---|---|
+| bias_n, across R1     | 0.887 V | 0.668 V |
+| M41 current           | 4.22 uA | 1.27 uA |
+| M43 current, from R2  | 2.95 uA | 3.70 uA |
+| Bias diode M4         | 7.17 uA | 4.97 uA |
+| Reset hold after the clock edge | 0.54 ns | 0.43 ns |
+| Second decision, -1 mV | 2.20 ns | 2.47 ns |
+
+A low res_high_po lowers the reference current's drop across R1, and M41, which sits near its threshold, keeps only 30 % of its ss_hot current. That branch alone was the whole bias of the earlier comparator, which therefore stopped deciding. The branch through R2 carries more current as the resistors fall, so it now carries three quarters of the diode current, and the shorter hold through the low R3 gives back about 0.1 ns. The decision at ss_low_rc_hot keeps 0.43 ns of margin to its 3 ns limit.
+
+The same probe at ff_high_rc_cold shows the opposite case. There the high R1 lifts bias_n to 1.63 V, and M41 carries 49 uA against 24 uA at ff_cold, so the tail current is about 1.9 times that of ff_cold. The comparator bench decides there in 0.79 ns with no wrong decision, and the hold through the high R3 lasts 0.42 ns against 0.31 ns at ff_cold. The converter bench was not run at this crossing, so the tail kick on the fine node at this current was not checked there.
+
+The rows at the locked corners were run on the same schematic and are listed in the following table. The fine_node row is unchanged from section 5, since the comparator did not change.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| comparator_decision, ns       | 1.396 | 1.782 | 2.296 | 0.773 | 1.182 |
+| comparator_wrong_decisions    | 0     | 0     | 0     | 0     | 0     |
+| trim_offset, -40 / 85 C, mV   |       | 2.328 / 1.703 | | | |
+| fine_node_capacitance, fF     | 40.9  | 41.9  | 42.9  | 38.7  | 40.0  |
+
+A comparator run took about 17 to 20 s of CPU time at every corner and crossing. The trim bench took 618.5 s of CPU time for its 30 samples at ss_low_rc_cold, and 1150.3 s for its 60 samples at ss_cold, so about 20 s for each sample.
