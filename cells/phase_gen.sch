@@ -177,8 +177,8 @@ C {devices/lab_pin.sym} 700 -200 0 0 {name=l23 lab=comp_en_b}
 C {devices/lab_pin.sym} 740 -200 0 1 {name=l24 lab=vss}
 T {on late: long pull-down, off at once} 740 -520 0 0 0.2 0.2 {}
 T {L 3.5 um sets the non-overlap} 740 -480 0 0 0.2 0.2 {}
-T {Every delay is a long pull-down. A long pull-up slows
-far more at ss_cold and let the tiers cross there.} 740 780 0 0 0.2 0.2 {}
+T {Most delays are long pull-downs, since a long pull-up slows far more at ss_cold.
+A long pull-down slows far more at 85 C, so the en delay ends in a short pull-up into a MOS load.} 740 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l26 lab=vcm_wait}
@@ -416,9 +416,9 @@ C {devices/lab_pin.sym} 2300 -30 0 1 {name=l205 lab=samp_gb}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 2260 0 0 0 {name=l207 lab=samp_g}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l208 lab=vss}
-T {en: on two tiers late, off at once} 2340 -520 0 0 0.2 0.2 {}
-T {L 1.7 um pull-down} 2340 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {en: on late through the chain below, off at once} 2340 -520 0 0 0.2 0.2 {}
+T {L 1.7 um pull-down and a 0.42 um pull-up into one small gate} 2340 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -430 0 1 {name=l209 lab=vdd}
 C {devices/lab_pin.sym} 2420 -370 0 1 {name=l210 lab=en_wait}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l211 lab=drv_en}
@@ -432,12 +432,12 @@ T {64 NMOS gates, about 130 fF} 2460 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2540 -400 0 0 {name=M55 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 -430 0 1 {name=l217 lab=vdd}
 C {devices/lab_pin.sym} 2560 -370 0 1 {name=l218 lab=en}
-C {devices/lab_pin.sym} 2520 -400 0 0 {name=l219 lab=en_wait}
+C {devices/lab_pin.sym} 2520 -400 0 0 {name=l219 lab=en_gate}
 C {devices/lab_pin.sym} 2560 -400 0 1 {name=l220 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2540 -300 0 0 {name=M56 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2560 -330 0 1 {name=l221 lab=en}
 C {devices/lab_pin.sym} 2560 -270 0 1 {name=l222 lab=vss}
-C {devices/lab_pin.sym} 2520 -300 0 0 {name=l223 lab=en_wait}
+C {devices/lab_pin.sym} 2520 -300 0 0 {name=l223 lab=en_gate}
 C {devices/lab_pin.sym} 2560 -300 0 1 {name=l224 lab=vss}
 T {64 PMOS gates, about 0.8 pF} 2660 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2680 -400 0 0 {name=M57 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -513,3 +513,66 @@ C {devices/lab_pin.sym} 3100 70 0 1 {name=l277 lab=dnb15,dnb14,dnb13,dnb12,dnb11
 C {devices/lab_pin.sym} 3100 130 0 1 {name=l278 lab=vss}
 C {devices/lab_pin.sym} 3060 100 0 0 {name=l279 lab=dn_late15,dn_late14,dn_late13,dn_late12,dn_late11,dn_late10,dn_late9,dn_late8,dn_late7,dn_late6,dn_late5,dn_late4,dn_late3,dn_late2,dn_late1,dn_late0}
 C {devices/lab_pin.sym} 3100 100 0 1 {name=l280 lab=vss}
+T {en delay: two sharpening gates, then a short pull-up into a MOS load} 2340 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 250 0 0 {name=M71 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 220 0 1 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 2420 280 0 1 {name=l282 lab=en_sharp}
+C {devices/lab_pin.sym} 2380 250 0 0 {name=l283 lab=en_wait}
+C {devices/lab_pin.sym} 2420 250 0 1 {name=l284 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 350 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 320 0 1 {name=l285 lab=en_sharp}
+C {devices/lab_pin.sym} 2420 380 0 1 {name=l286 lab=vss}
+C {devices/lab_pin.sym} 2380 350 0 0 {name=l287 lab=en_wait}
+C {devices/lab_pin.sym} 2420 350 0 1 {name=l288 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 250 0 0 {name=M73 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 220 0 1 {name=l289 lab=vdd}
+C {devices/lab_pin.sym} 2560 280 0 1 {name=l290 lab=en_sharp_b}
+C {devices/lab_pin.sym} 2520 250 0 0 {name=l291 lab=en_sharp}
+C {devices/lab_pin.sym} 2560 250 0 1 {name=l292 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 350 0 0 {name=M74 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 320 0 1 {name=l293 lab=en_sharp_b}
+C {devices/lab_pin.sym} 2560 380 0 1 {name=l294 lab=vss}
+C {devices/lab_pin.sym} 2520 350 0 0 {name=l295 lab=en_sharp}
+C {devices/lab_pin.sym} 2560 350 0 1 {name=l296 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 250 0 0 {name=M75 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 220 0 1 {name=l297 lab=vdd}
+C {devices/lab_pin.sym} 2700 280 0 1 {name=l298 lab=en_late}
+C {devices/lab_pin.sym} 2660 250 0 0 {name=l299 lab=en_sharp_b}
+C {devices/lab_pin.sym} 2700 250 0 1 {name=l300 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 350 0 0 {name=M76 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 320 0 1 {name=l301 lab=en_late}
+C {devices/lab_pin.sym} 2700 380 0 1 {name=l302 lab=vss}
+C {devices/lab_pin.sym} 2660 350 0 0 {name=l303 lab=en_sharp_b}
+C {devices/lab_pin.sym} 2700 350 0 1 {name=l304 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 250 0 0 {name=M77 L=0.5 W=22 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2840 220 0 1 {name=l305 lab=vdd}
+C {devices/lab_pin.sym} 2840 280 0 1 {name=l306 lab=vdd}
+C {devices/lab_pin.sym} 2800 250 0 0 {name=l307 lab=en_late}
+C {devices/lab_pin.sym} 2840 250 0 1 {name=l308 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 560 0 0 {name=M78 L=0.15 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 530 0 1 {name=l309 lab=vdd}
+C {devices/lab_pin.sym} 2420 590 0 1 {name=l310 lab=en_gate}
+C {devices/lab_pin.sym} 2380 560 0 0 {name=l311 lab=drv_en}
+C {devices/lab_pin.sym} 2420 560 0 1 {name=l312 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 560 0 0 {name=M79 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2560 530 0 1 {name=l313 lab=vdd}
+C {devices/lab_pin.sym} 2560 590 0 1 {name=l314 lab=en_gate}
+C {devices/lab_pin.sym} 2520 560 0 0 {name=l315 lab=en_late}
+C {devices/lab_pin.sym} 2560 560 0 1 {name=l316 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 660 0 0 {name=M80 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 630 0 1 {name=l317 lab=en_gate}
+C {devices/lab_pin.sym} 2420 690 0 1 {name=l318 lab=en_stack}
+C {devices/lab_pin.sym} 2380 660 0 0 {name=l319 lab=en_late}
+C {devices/lab_pin.sym} 2420 660 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 740 0 0 {name=M81 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 710 0 1 {name=l321 lab=en_stack}
+C {devices/lab_pin.sym} 2420 770 0 1 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 2380 740 0 0 {name=l323 lab=drv_en}
+C {devices/lab_pin.sym} 2420 740 0 1 {name=l324 lab=vss}
+T {light load on en_wait} 2340 400 0 0 0.2 0.2 {}
+T {W 2 fall, fast} 2500 430 0 0 0.2 0.2 {}
+T {W 2 rise sets the delay} 2640 400 0 0 0.2 0.2 {}
+T {22/0.5 MOS load} 2780 430 0 0 0.2 0.2 {}
+T {0.42 holds en_gate} 2560 520 0 0 0.2 0.2 {}
+T {W 2.5 lifts en_gate at once when drv_en falls} 2340 480 0 0 0.2 0.2 {}
+T {1.68 stack, en on edge} 2460 700 0 0 0.2 0.2 {}
