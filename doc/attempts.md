@@ -110,3 +110,48 @@ Attempt 5 turned most of the P-N coupling between top lines into coupling within
 Three changes were tried on the extracted wiring of x_p alone (10.9 fF after attempt 3) and not carried further. Buses on metal3 with a via stack at every drain raised it to 12.5 fF, because the metal4 gate and top lines cross a metal3 bus far closer than a metal1 one and the stacks add metal over the substrate. The pfet row 0.6 um further from the bus raised it to 11.3 fF through the longer drain risers. Removing the vss shield of every switch pair lowered it by 0.1 fF but raised the coupling of tn4 to the gate lines from 0.33 to 0.77 fF.
 
 After attempt 10 the Magic extraction gives x_p 8.2 fF and y_p 9.3 fF of wiring, of which about 3.5 fF and 4.4 fF go to the substrate and well under the bus and the drains, 2.4 fF and 2.5 fF to the isolated top lines at their switches, and 1.2 fF each to gate lines. Removing the comparator from the fine_node deck at tt lowers the node by 4.1 fF. The row stays unmet at 40.9 fF.
+
+## 6 Phase cycle 2 at slow and hot
+
+The row phase_cycle2 adds the two dependent non-overlaps of cycle 2, vcm to samp and samp to en. On the schematic the phase bench read 0.547 ns at ss_cold and 0.891 ns at ss_hot against 0.6 ns, with the samp-to-en gap at 0.286 ns and 0.584 ns. The row now runs at both slow corners.
+
+The node edges of the bench deck, taken from the rise of drv_en at the buffer output, show where the time goes. The M54 tier (drv_en to en_wait, L 1.7 um pull-down into M55 and M56) took 0.321 ns at ff_cold, 0.533 ns at ss_cold and 0.876 ns at ss_hot, and the slow edge on en_wait then made en_wait to en take 0.194, 0.493 and 0.458 ns. The sampling chain from samp to samp_gb took 0.666 ns at ss_cold and 0.703 ns at ss_hot, and its own long tier M46 (L 0.8 um) grew only from 0.099 to 0.136 ns. A DC check of the kit devices at full gate drive gives the reason. From -40 C to 85 C at ss the drain current of an nfet of L 1.7 um falls by 37 %, that of a minimum nfet by 16 %, and that of a pfet of L 0.15 um rises by 24 %. The en delay was nearly all long-channel pull-down, while the samp and vcm chains are short gates, so the samp-to-en gap grew with temperature.
+
+The cycle-2 sum does not depend on the samp tier, since it runs from the last of vcm_g and short_g to en. With both gaps held at about 0.13 ns at ff_cold, the en delay from the clock edge may grow by a factor of at most about 2 from ff_cold to either slow corner. The former en delay grew by 1.99 to ss_cold and by 2.52 to ss_hot. In a deck of one gate driving a fixed load, a pfet rise at L 0.15 um from a sharp input grew by 1.4 to 1.8 and an nfet fall by 1.9 to 2.15. A long nfet gave 2.35 (L 0.5 um) and 2.75 (L 1.7 um) at ss_hot, and a pfet of minimum width 2.27 at ss_cold.
+
+The studies ran on the bench deck cut at 27 ns (cycles 0 to 2), with edited netlists, and reproduced the bench's figures for the starting point. The attempts ran the phase bench on the schematic at all five corners. They are listed in the following table, with gap_samp_en at ff_cold and phase_cycle2 at ss_cold and ss_hot in ns.
+
+| Attempt | Change | gap_samp_en ff_cold | cycle2 ss_cold | cycle2 ss_hot | Result |
+|---|---|---|---|---|---|
+| 0 | starting point | 0.109 | 0.547 | 0.891 | |
+| study 1 | M54 at L 0.8 um, or at 0.84/3.5 | -0.109, or 0.298 | 0.071, or 0.850 | 0.239, or 1.116 | rejected, en before samp, or later still with gap_en_sec 0.052 at ff_cold |
+| study 2 | en_gate as NAND of drv_en and en_wait through one minimum inverter with a 1/1 nfet load, M53 at 0.42 | -0.008 | 0.364 | 0.417 | rejected, en off 0.701 ns after the buffer at ss_cold |
+| study 3 | five inverters of 0.84/0.42 with MOS loads of 2.5 and 1.3 um, M54 at L 0.8 um | 0.087 | 0.480 | 0.511 | rejected, gap_en_sec 0.099 at ff_cold, en off 0.690 ns at ss_cold |
+| study 4 | study 3 with the NAND pull-up on drv_en at 2.5, its holder at 0.42, M54 back at L 1.7 um and M46 at L 0.5 um | 0.175 | 0.620 | 0.693 | en off mended (gap_en_sec 0.125, 0.640 ns), the en delay still grows by 2.05 to ss_hot |
+| study 5 | seven skewed stages after a 0.84/0.42 gate, W 2 only on the leading edge, nfet and pfet loads of 8, 8 and 4 um at L 0.15 on the rising nodes | 0.128 | 0.511 | 0.531 | superseded |
+| study 6 | study 5 with pfet loads only, 5/0.6, 5/0.6 and 2.5/0.6 | 0.128 | 0.461 | 0.515 | superseded |
+| study 7 | three stages, W 2 pull-up into one pfet load of 20/0.5 | 0.137 | 0.456 | 0.512 | taken to the schematic |
+| 1 | study 7 in phase_gen, load at nf 4, M46 at L 0.5 um | 0.139 | 0.461 | 0.515 | reverted, gap_sec_samp 0.062 at ff_cold, 0.043 at ff_hot and 0.093 at tt |
+| 2 | M46 back at L 0.8 um, load 22/0.5 | 0.129 | 0.495 | 0.545 | kept |
+
+Attempt 1 broke the samp-on gap because the gate of M46 is most of the load on samp_wait, which the L 4.6 um pull-down M44 discharges to turn samp on. The shorter M46 brought samp on about 0.085 ns earlier at ff_cold. Study 7 run with M46 at L 0.8 um and the 22/0.5 load read 0.128, 0.489 and 0.542 ns before attempt 2.
+
+In attempt 2 the edge from M54 is sharpened by two minimum-length gates (pfet/nfet 0.84/0.42, then 0.42/2) and then delayed by a 2 um pull-up into a pfet load of 22/0.5 at nf 4. A NAND of drv_en and that late edge drives M55 and M56, so the drivers still go off at once when drv_en falls. M53 shrinks to 0.42 um because it now only resets the chain, which also lightens the drv_en buffer. M54 stays at L 1.7 um and W 0.42 um as the first tier. The phase bench on the schematic then reads the figures in the following table, in ns.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase_gap_vcm_samp | 0.220 | 0.261 | 0.307 | 0.162 | 0.195 |
+| phase_gap_samp_en | 0.167 | 0.233 | 0.238 | 0.129 | 0.124 |
+| phase_gap_en_sec | 0.245 | 0.333 | 0.447 | 0.125 | 0.195 |
+| phase_gap_sec_samp | 0.238 | 0.360 | 0.385 | 0.147 | 0.155 |
+| phase_gap_s_data | 0.226 | 0.266 | 0.389 | 0.112 | 0.177 |
+| phase_gap_sec_s | 0.406 | 0.553 | 0.667 | 0.232 | 0.344 |
+| phase_gate_delay | 0.442 | 0.640 | 0.603 | 0.332 | 0.359 |
+| phase_cycle2 | 0.387 | 0.495 | 0.545 | 0.292 | 0.319 |
+| phase_equalize | 4.949 | 4.812 | 4.848 | 5.011 | 5.007 |
+
+The crossing ss_low_rc_hot reads the same 0.545 ns as ss_hot, since phase_gen holds no passive of the kit, and ff_hot at 1.62 V reads 0.376 ns, where doc/crossings.md gives 0.566 ns for the former schematic. The generator draws 127.2 uW at tt in the bench against 124.7 uW before.
+
+The driver data keep their long pull-downs (L 1.7 and 1.9 um), which still slow at 85 C. At ss_hot en now rises 0.019 ns before the last data edge of cycle 2 (dpb0 and dnb0 at 23.987 ns), where it rose 0.327 ns after it before. For that time a driver whose bit turns to 1 in cycle 2 can pull its plate toward ground through its nfet half. At the other corners en still follows the data, by 0.037 ns at tt, 0.044 ns at ss_cold, 0.081 ns at ff_cold and 0.050 ns at ff_hot. No row covers this order.
+
+With M54 drawn at L 0.15 um, as the planted fault does, gap_samp_en reads -0.008 ns at tt, 0.004 ns at ss_cold, -0.043 ns at ss_hot, 0.020 ns at ff_cold and -0.018 ns at ff_hot on a patched copy, so spec:phase_gap_samp_en fails at every corner.
