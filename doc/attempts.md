@@ -110,3 +110,40 @@ Attempt 5 turned most of the P-N coupling between top lines into coupling within
 Three changes were tried on the extracted wiring of x_p alone (10.9 fF after attempt 3) and not carried further. Buses on metal3 with a via stack at every drain raised it to 12.5 fF, because the metal4 gate and top lines cross a metal3 bus far closer than a metal1 one and the stacks add metal over the substrate. The pfet row 0.6 um further from the bus raised it to 11.3 fF through the longer drain risers. Removing the vss shield of every switch pair lowered it by 0.1 fF but raised the coupling of tn4 to the gate lines from 0.33 to 0.77 fF.
 
 After attempt 10 the Magic extraction gives x_p 8.2 fF and y_p 9.3 fF of wiring, of which about 3.5 fF and 4.4 fF go to the substrate and well under the bus and the drains, 2.4 fF and 2.5 fF to the isolated top lines at their switches, and 1.2 fF each to gate lines. Removing the comparator from the fine_node deck at tt lowers the node by 4.1 fF. The row stays unmet at 40.9 fF.
+
+## 8 Coupling between SCA1 and SCA2
+
+In the bound step SCA2 alone moves bus Y while bus X floats, so any capacitance between the top wiring of the two arrays drags level A along with B. On the drawn array of section 5 the bound_balance row of the fine_node bench read 79.9 fF at tt and 81.3 fF at ss_cold. The extracted coupling from SCA1 to SCA2 summed to 90.0 fF on the P side and 79.0 fF on the N side, with 11.2 fF from SCA1-P to SCA2-N and 15.1 fF from SCA1-N to SCA2-P.
+
+To find where it sat, a scratch copy of the layout script drew every piece of top wiring on a net of its own (each unit's top plate, its track in the array and under it, each lane, trim row and drop), and Magic extracted it at tt. The coupling between the arrays is listed in the following table by the structures that carried it.
+
+| Structures | Coupling, fF |
+|---|---|
+| Lanes beside lanes, where the lanes of SCA1 and SCA2 alternated | 94.0 |
+| Trim rows beside trim rows | 27.9 |
+| Channel tracks beside channel tracks in the array | 19.4 |
+| Tracks beside tracks under the array | 19.1 |
+| Tracks crossing lanes of the other array | 16.0 |
+| Drops crossing lanes | 7.9 |
+| Tracks crossing trim rows | 6.9 |
+| Lanes beside trim rows | 2.1 |
+| X and Y wiring at switch S | 0.6 |
+| Drops beside tracks | 0.4 |
+| Adjacent top plates, switch rows | below 0.1 |
+
+Both arrays have units in every column, and every unit of a 2-unit or 4-unit section has a partner in the other half, so grouping the lanes by array still leaves the tracks of one group crossing the lanes of the other at about 0.06 fF a crossing. Each attempt below was drawn, passed Magic and KLayout DRC and LVS, had its trim table regenerated with `make layout-calibrate` where it could be, and was run with `signoff run signoff/split_array.toml` and `signoff sim signoff/sar8.toml fine_node` at tt and ss_cold. All figures are extracted. The attempts are listed in the following table, with the coupling from SCA1-P to SCA2-P, SCA1-N to SCA2-N, SCA1-P to SCA2-N and SCA1-N to SCA2-P at tt, bound_imbalance_ff and c_fine_ff in fF, the worst section_ratio over tt, ss_cold and ff_hot, the area in um² and a_c at tt.
+
+| Attempt | Change | Coupling, fF | Bound, tt | Bound, ss_cold | c_fine, tt | section_ratio | Area | a_c | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | Drawn array of section 5 | 90.0, 79.0, 11.2, 15.1 | 79.9 | 81.3 | 40.9 | 0.103 % ff_hot | 11596 | 0.626 | starting point |
+| 1 | SCA1 trim rows and lanes in a band above the SCA2 band, vss lanes above, between and below. SCA2 tracks cross the SCA1 band on metal1 under vss lids, four of them moved sideways first, and SCA1 drops cross the SCA2 band the same way. A vss line between the track groups of the two arrays in every channel. | 0.9, 1.0, 0.4, 0.3 | 15.4 | 15.7 | 40.9 | 11.7 % ff_hot, not calibrated | 12946 | not measured | reverted |
+| 2 | Mirrored halves. Under each half an upper band holds the lanes of the other array's units in that half, and a lower band the lanes of the half's own array, whose tracks cross the upper band on metal1 under one vss plate. The arrays swap halves in a crossing at the axis, SCA1 on metal4 over a metal3 plate and SCA2 on metal1 under a metal2 plate. The channel shield of attempt 1, and the 4-unit trim rows of the two sections of a side taking turns at the bottom of the lower band. | 0.67, 0.73, 0.10, 0.18 | 3.62 | 3.80 | 40.9 | 0.093 % ff_hot | 12639 | 0.571 | kept |
+| 3 | Attempt 2 with the row gap between the arrays shielded across each channel, and the lanes that reach the crossing alternating between P and N | 0.4, 0.4, 0.1, 0.2 | 2.85 | 2.99 | 40.9 | 0.093 % ff_hot | 12555 | 0.529 | reverted |
+
+The bound figures of attempt 1 were taken with the trim table of section 5. Only the SCA2 tracks crossed a band there, each carrying about 4.5 fF of extra wiring, so the calibration asked for trims of 130 um to 170 um on the 4-unit sections of SCA1 and for more extension than a 2-unit lane has room for, and it was stopped in its fifth round.
+
+In attempt 2 both arrays cross with the same units over the same lengths, and the calibration ends with 4-unit trims of 61 um to 91 um. Of the 1.7 fF left between the arrays, 0.5 fF couples the stubs of the two rows beside the row gap between the arrays, where the channel holds no shield across, 0.6 fF lies at switch S, and the rest around the crossing and the ends of the plate. The plate and the crossing add fixed capacitance to the top nodes, so a_c falls from 0.626 to 0.571 and the fine unit rises from 36.0 fF to 36.6 fF.
+
+Attempt 3 removed the stub coupling, and with the sides alternating, the crossing lines of one side no longer lie next to each other. The P and N lanes side by side add about 40 fF of coupling between the sides, so a_c falls to 0.529, the value of the first drawn array, and the attempt was reverted for that.
+
+In a scratch copy of the fine_node deck at tt, with every capacitor between SCA1 and SCA2 nets removed from the extracted array of attempt 2, bound_imbalance_ff reads 2.87 fF, against 1.77 fF for the array of section 5 treated the same way. Most of that comes from the buses themselves. In the bound state the replica adds 8.35 fF to bus Y when its switch closes, while the comparator adds 4.59 fF to bus X. The drawn replica input carries 2.6 fF of wiring, and its pair copies sit in the vdd well while the comparator's input pair has its body on its tail. In attempt 2 the SCA1 lines of the crossing, on metal4, also couple 2.1 fF more between sections of one side than the SCA2 lines on metal1, and the calibration levels this with ground capacitance on SCA2, which adds about 1 fF to the imbalance. The row stays unmet at 3.62 fF.
