@@ -146,4 +146,4 @@ In attempt 2 both arrays cross with the same units over the same lengths, and th
 
 Attempt 3 removed the stub coupling, and with the sides alternating, the crossing lines of one side no longer lie next to each other. The P and N lanes side by side add about 40 fF of coupling between the sides, so a_c falls to 0.529, the value of the first drawn array, and the attempt was reverted for that.
 
-In a scratch copy of the fine_node deck at tt, with every capacitor between SCA1 and SCA2 nets removed from the extracted array of attempt 2, bound_imbalance_ff reads 2.87 fF, against 1.77 fF for the array of section 5 treated the same way. Most of that comes from the buses themselves. In the bound state the replica adds 8.35 fF to bus Y when its switch closes, while the comparator adds 4.59 fF to bus X. The drawn replica input carries 2.6 fF of wiring, and its pair copies sit in the vdd well while the comparator's input pair has its body on its tail. In attempt 2 the SCA1 lines of the crossing, on metal4, also couple 2.1 fF more between sections of one side than the SCA2 lines on metal1, and the calibration levels this with ground capacitance on SCA2, which adds about 1 fF to the imbalance. The row stays unmet at 3.62 fF.
+In a scratch copy of the fine_node deck at tt, with every capacitor between SCA1 and SCA2 nets removed from the extracted array of attempt 2, bound_imbalance_ff reads 2.87 fF, against 1.77 fF for the array of section 5 treated the same way. Most of that comes from the buses themselves. In the bound state the replica adds 8.35 fF to bus Y when its switch closes, while the comparator adds 4.59 fF to bus X. The drawn replica input carries 2.6 fF of wiring, and its pair copies sit in the vdd well while the comparator's input pair has its body on its tail. In attempt 2 the SCA1 lines of the crossing, on metal4, also couple 2.1 fF more between sections of one side than the SCA2 lines on metal1, and the calibration levels this with ground capacitance on SCA2, which adds about 1 fF to the imbalance. The row stays unmet at 3.62 fF. The adc bench at tt on attempt 2 gave a code error of 0 LSB and no code off on its held inputs.
