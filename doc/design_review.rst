@@ -178,15 +178,18 @@ The following table lists each failing case with its severity and cover.
      - serious
      - The ``fine_node`` bench prints the fixed capacitance of X and Y in the
        bound step and of the coarse-phase node.
-     - Row bound_balance at every corner, on the extracted array (now).
+     - Row bound_balance at every corner, on the extracted array (now). The
+       first drawn array read 80 fF through coupling between the wiring of
+       SCA1 and SCA2. The array redrawn as mirrored halves reads 3.6 to
+       3.9 fF and stands in ``signoff/pending``.
    * - V4
      - The fine node used 31.5 of its 32 fF before any wiring was drawn.
      - minor
      - Switch row along the array's edge and buses on the shortest path,
        fine_node row judged on the extracted array, attempts recorded.
      - Row fine_node_capacitance on the extracted array (now). It reads
-       40.9 fF at tt after ten drawn attempts and stands in
-       ``signoff/pending``.
+       38.7 to 42.9 fF over the five corners after ten drawn attempts and
+       stands in ``signoff/pending``.
    * - V5
      - The gated DNL ran without the trimmed offset of each mismatch sample.
      - serious
