@@ -87,6 +87,6 @@ test: unit signoff
 # Crossings outside CI
 # -----------------------------------------------------------------------------
 
-# Takes about half an hour on two cores and writes doc/crossings.md.
+# Takes about a quarter of an hour on two cores and writes doc/crossings.md.
 crossings: netlists rtl layout
 	tclsh scripts/crossings.tcl
