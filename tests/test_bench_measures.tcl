@@ -5,37 +5,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set cases [file normalize [file join [file dirname [info script]] cases]]
-
-# start-up file as signoff writes it
-set startup [makeDirectory bench_measures_startup]
-set handle [open [file join $startup .spiceinit] w]
-puts $handle [join {
-    "set num_threads=1"
-    "set ng_nomodcheck"
-    "set norefvalue"
-    "set numdgt=10"
-    "set ngbehavior=hsa"
-} \n]
-close $handle
-
-# Figures that a deck echoes as "name = number". A deck whose transient
-# never ran fails here, so that an absent figure can't pass for a missing one.
-proc figures {deck} {
-    global cases startup
-    cd $cases
-    catch {exec env SPICE_USERINIT_DIR=$startup ngspice -b $deck 2>@1} output
-    if {![regexp -line {^No\. of Data Rows} $output]} {
-        error "$deck did not simulate"
-    }
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
+source [file join [file dirname [info script]] deck_figures.tcl]
 
 # Expected figures that are absent or off, as name=value.
 proc misses {found expected} {
@@ -67,7 +37,7 @@ proc present {found names} {
 set comparator_figures {wrong_decisions decision_ns decision_positive_ns decision_negative_ns}
 
 test comparator-positive-worse "slow rise, slowest positive decision first" -body {
-    misses [figures comparator_rise_slow.sp] {
+    misses [deck_figures comparator_rise_slow.sp] {
         wrong_decisions      0   0
         decision_positive_ns 1.2 0.02
         decision_negative_ns 0.7 0.02
@@ -76,7 +46,7 @@ test comparator-positive-worse "slow rise, slowest positive decision first" -bod
 } -result {}
 
 test comparator-negative-worse "slow fall, slowest negative decision first" -body {
-    misses [figures comparator_fall_slow.sp] {
+    misses [deck_figures comparator_fall_slow.sp] {
         wrong_decisions      0   0
         decision_positive_ns 0.7 0.02
         decision_negative_ns 1.2 0.02
@@ -85,7 +55,7 @@ test comparator-negative-worse "slow fall, slowest negative decision first" -bod
 } -result {}
 
 test comparator-positive-late "slowest positive decision after a large input, last" -body {
-    misses [figures comparator_rise_late.sp] {
+    misses [deck_figures comparator_rise_late.sp] {
         wrong_decisions      0   0
         decision_positive_ns 1.2 0.02
         decision_negative_ns 0.5 0.02
@@ -94,7 +64,7 @@ test comparator-positive-late "slowest positive decision after a large input, la
 } -result {}
 
 test comparator-negative-late "slowest negative decision among repeated signs, last" -body {
-    misses [figures comparator_fall_late.sp] {
+    misses [deck_figures comparator_fall_late.sp] {
         wrong_decisions      0   0
         decision_positive_ns 0.5 0.02
         decision_negative_ns 1.2 0.02
@@ -103,43 +73,43 @@ test comparator-negative-late "slowest negative decision among repeated signs, l
 } -result {}
 
 test comparator-memory "a pull toward the last decision is counted" -body {
-    present [figures comparator_memory.sp] $comparator_figures
+    present [deck_figures comparator_memory.sp] $comparator_figures
 } -result {wrong_decisions=10}
 
 test comparator-memory-against "a push away from the last decision fails the repeated signs" -body {
-    present [figures comparator_memory_against.sp] $comparator_figures
+    present [deck_figures comparator_memory_against.sp] $comparator_figures
 } -result {wrong_decisions=5}
 
 test comparator-input-memory "0.5 % of the last input fails only after large inputs" -body {
-    present [figures comparator_input_memory.sp] $comparator_figures
+    present [deck_figures comparator_input_memory.sp] $comparator_figures
 } -result {wrong_decisions=2}
 
 test comparator-inverted "swapped outputs are all wrong" -body {
-    present [figures comparator_inverted.sp] $comparator_figures
+    present [deck_figures comparator_inverted.sp] $comparator_figures
 } -result {wrong_decisions=21}
 
 test comparator-falling-edge "a decision on the falling edge gives no time" -body {
-    present [figures comparator_falling_edge.sp] $comparator_figures
+    present [deck_figures comparator_falling_edge.sp] $comparator_figures
 } -result {wrong_decisions=12}
 
 test comparator-stuck "an output that never switches gives no time" -body {
-    present [figures comparator_stuck.sp] $comparator_figures
+    present [deck_figures comparator_stuck.sp] $comparator_figures
 } -result {wrong_decisions=10}
 
 test comparator-unclocked "an output that moves before the clock gives no time" -body {
-    present [figures comparator_unclocked.sp] $comparator_figures
+    present [deck_figures comparator_unclocked.sp] $comparator_figures
 } -result {wrong_decisions=0}
 
 test comparator-no-output "a deck without out gives no time" -body {
-    present [figures comparator_no_output.sp] $comparator_figures
+    present [deck_figures comparator_no_output.sp] $comparator_figures
 } -result {wrong_decisions=21}
 
 test comparator-no-clock "a deck without comp_clk gives no time" -body {
-    present [figures comparator_no_clock.sp] $comparator_figures
+    present [deck_figures comparator_no_clock.sp] $comparator_figures
 } -result {wrong_decisions=21}
 
 test comparator-input-offset "inputs off the expected sequence give no figure" -body {
-    present [figures comparator_input_offset.sp] $comparator_figures
+    present [deck_figures comparator_input_offset.sp] $comparator_figures
 } -result {}
 
 # ----------------------------------------------------------------------------
@@ -147,7 +117,7 @@ test comparator-input-offset "inputs off the expected sequence give no figure" -
 # ----------------------------------------------------------------------------
 
 test sampler-rising "largest time constant at the last level" -body {
-    misses [figures sampler_rising.sp] {
+    misses [deck_figures sampler_rising.sp] {
         tau_max_ns    2.0   0.02
         tau_spread_ns 1.0   0.02
         tau_weak_vin  1.195 0.001
@@ -155,7 +125,7 @@ test sampler-rising "largest time constant at the last level" -body {
 } -result {}
 
 test sampler-falling "largest time constant at the first level" -body {
-    misses [figures sampler_falling.sp] {
+    misses [deck_figures sampler_falling.sp] {
         tau_max_ns    3.0   0.02
         tau_spread_ns 1.5   0.02
         tau_weak_vin  0.005 0.001
@@ -163,19 +133,19 @@ test sampler-falling "largest time constant at the first level" -body {
 } -result {}
 
 test sampler-slow-check "a 2 ns check network gives no figure" -body {
-    present [figures sampler_slow_check.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
+    present [deck_figures sampler_slow_check.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
 } -result {}
 
 test sampler-stuck "a plate that never moves gives no figure" -body {
-    present [figures sampler_stuck.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
+    present [deck_figures sampler_stuck.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
 } -result {}
 
 test sampler-inverted "a plate that falls on each step gives no figure" -body {
-    present [figures sampler_inverted.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
+    present [deck_figures sampler_inverted.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
 } -result {}
 
 test sampler-no-plate "a deck without plate7 gives no figure" -body {
-    present [figures sampler_no_plate.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
+    present [deck_figures sampler_no_plate.sp] {tau_max_ns tau_spread_ns tau_weak_vin}
 } -result {}
 
 # ----------------------------------------------------------------------------
@@ -189,7 +159,7 @@ set phase_figures {
 }
 
 test phase-first "deciding edge first in each list" -body {
-    misses [figures phase_first.sp] {
+    misses [deck_figures phase_first.sp] {
         gap_vcm_samp_ns      0.20 0.005
         gap_samp_en_ns       0.30 0.005
         gap_en_sec_ns        0.25 0.005
@@ -206,7 +176,7 @@ test phase-first "deciding edge first in each list" -body {
 } -result {}
 
 test phase-last "deciding edge last in each list" -body {
-    misses [figures phase_last.sp] {
+    misses [deck_figures phase_last.sp] {
         gap_vcm_samp_ns      0.25 0.005
         gap_samp_en_ns       0.30 0.005
         gap_en_sec_ns        0.15 0.005
@@ -223,7 +193,7 @@ test phase-last "deciding edge last in each list" -body {
 } -result {}
 
 test phase-overlap "overlap reads as a negative gap" -body {
-    misses [figures phase_overlap.sp] {
+    misses [deck_figures phase_overlap.sp] {
         gap_sec_samp_ns -0.35 0.005
         last_edge_ns     1.55 0.005
         supply_uw        360  0.5
@@ -231,23 +201,23 @@ test phase-overlap "overlap reads as a negative gap" -body {
 } -result {}
 
 test phase-stuck "a gate that never switches gives no figure" -body {
-    present [figures phase_stuck.sp] $phase_figures
+    present [deck_figures phase_stuck.sp] $phase_figures
 } -result {}
 
 test phase-swapped "exchanged samp gates give no figure" -body {
-    present [figures phase_swapped.sp] $phase_figures
+    present [deck_figures phase_swapped.sp] $phase_figures
 } -result {}
 
 test phase-no-node "a deck without samp_gb gives no figure" -body {
-    present [figures phase_no_node.sp] $phase_figures
+    present [deck_figures phase_no_node.sp] $phase_figures
 } -result {}
 
 test phase-no-supply "a deck without vphase gives no power" -body {
-    present [figures phase_no_supply.sp] supply_uw
+    present [deck_figures phase_no_supply.sp] supply_uw
 } -result {}
 
 test figures-no-deck "a missing deck fails" -body {
-    figures no_such_deck.sp
+    deck_figures no_such_deck.sp
 } -returnCodes error -match glob -result "*did not simulate*"
 
 cleanupTests

@@ -6,6 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set cases [file normalize [file join [file dirname [info script]] cases]]
+source [file join [file dirname [info script]] deck_figures.tcl]
 
 proc probe {deck} {
     global cases
@@ -30,23 +31,6 @@ test capacitance-open "a probe without its node gives no figure" -body {
 # bound-step balance
 # ----------------------------------------------------------------------------
 
-# Figures a deck echoes as "name = number"; a deck that never simulated fails.
-proc balance {deck} {
-    global cases
-    cd $cases
-    catch {exec ngspice -b $deck 2>@1} output
-    if {![regexp -line {^No\. of Data Rows} $output]} {
-        error "$deck did not simulate"
-    }
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
-}
-
 proc rounded {found names} {
     set result {}
     foreach name $names {
@@ -62,19 +46,19 @@ proc rounded {found names} {
 set balance_names {unit_ff c_x_ff c_y_ff c_coarse_ff bound_imbalance_ff}
 
 test balance-heavy-y "bus Y 2 fF above half the coarse node" -body {
-    rounded [balance balance_known.sp] $balance_names
+    rounded [deck_figures balance_known.sp] $balance_names
 } -result {unit_ff 16.00 c_x_ff 40.00 c_y_ff 45.00 c_coarse_ff 86.00 bound_imbalance_ff 2.00}
 
 test balance-light-y "bus Y 2 fF below, units taken from the reference" -body {
-    rounded [balance balance_light_y.sp] $balance_names
+    rounded [deck_figures balance_light_y.sp] $balance_names
 } -result {unit_ff 20.00 c_x_ff 40.00 c_y_ff 41.00 c_coarse_ff 86.00 bound_imbalance_ff 2.00}
 
 test balance-no-y "a deck without bus Y gives no figure" -body {
-    rounded [balance balance_no_y.sp] $balance_names
+    rounded [deck_figures balance_no_y.sp] $balance_names
 } -result {unit_ff absent c_x_ff absent c_y_ff absent c_coarse_ff absent bound_imbalance_ff absent}
 
 test balance-stray-y "a probe that misses the bus gives no figure" -body {
-    rounded [balance balance_stray_y.sp] $balance_names
+    rounded [deck_figures balance_stray_y.sp] $balance_names
 } -result {unit_ff absent c_x_ff absent c_y_ff absent c_coarse_ff absent bound_imbalance_ff absent}
 
 cleanupTests
