@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff crossings
+.PHONY: all main netlists rtl model layout layout-plot layout-calibrate test unit signoff crossings
 
 all: main
 
@@ -31,6 +31,16 @@ rtl: build/sar8_cosim.vvp
 build/sar8_cosim.vvp: rtl/sar8_control.sv rtl/sar8_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+model: build/sar8_model
+
+# The model's runs are built by Verilator, about a hundred times faster than
+# Icarus; the logic bench runs the same source in Icarus.
+build/sar8_model: rtl/sar8_control.sv model/sar8_model.sv model/sar8_run.sv
+	@mkdir -p build
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module sar8_run \
+	    -Mdir build/model -o sar8_model $^ > build/model.log 2>&1 || { tail -20 build/model.log; exit 1; }
+	cp build/model/sar8_model $@
 
 # -----------------------------------------------------------------------------
 # Drawn split array
@@ -59,16 +69,16 @@ layout-plot: $(LAYOUT)
 
 # signoff sim exits non-zero while a row of the bench is not built (the
 # model's agreement), so the table itself decides whether the job ran.
-main: netlists rtl layout
+main: netlists rtl model layout
 	signoff sim signoff/sar8.toml adc --corner tt || echo "some adc rows are unmet or not built, see signoff/pending"
 	@test -s $(MAIN_TABLE) || { echo "no code table: the conversion did not complete"; exit 1; }
 	@cat $(MAIN_TABLE)
 
-unit: netlists rtl
+unit: netlists rtl model
 	tclsh tests/all.tcl
 
 # The configurations run side by side, and each one's output is shown whole.
-signoff: netlists rtl layout
+signoff: netlists rtl model layout
 	@mkdir -p build
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
