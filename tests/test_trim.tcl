@@ -39,6 +39,7 @@ proc expected_figures {model vdd temp} {
     return [dict create \
         trim_code          $chosen \
         offset_mv          [expr {abs([model_offset $model $chosen $temp $vdd])}] \
+        offset_signed_mv   [model_offset $model $chosen $temp $vdd] \
         pretrim_offset_mv  [expr {abs([model_offset $model 16 $temp $vdd])}] \
         strength_trim_mv   [expr {abs([model_offset $model $low 27 1.8] - [model_offset $model $other 27 1.8])}] \
         strength_corner_mv [expr {abs([model_offset $model $low $temp $vdd] - [model_offset $model $other $temp $vdd])}]]
@@ -68,7 +69,7 @@ proc check_figures {found expected} {
     if {[dict get $found trim_code] != [dict get $expected trim_code]} {
         lappend wrong "trim_code [dict get $found trim_code] not [dict get $expected trim_code]"
     }
-    foreach name {offset_mv pretrim_offset_mv strength_trim_mv strength_corner_mv} {
+    foreach name {offset_mv offset_signed_mv pretrim_offset_mv strength_trim_mv strength_corner_mv} {
         if {![close_to [dict get $found $name] [dict get $expected $name] 0.05]} {
             lappend wrong "$name [dict get $found $name] not [dict get $expected $name]"
         }
@@ -203,6 +204,12 @@ test figures-low-nearer {the same choice with the neighbours swapped} -body {
     set found [trim::figures $results -40]
     list [dict get $found trim_code] [dict get $found offset_mv]
 } -result {19 0.850}
+
+test figures-signed {the signed offset keeps the sign of the chosen code} -body {
+    set found [trim::figures [sample_results] -40]
+    set other [trim::figures [dict replace [sample_results] offset_trim_low 0.3 offset_trim_other -1.6] -40]
+    list [dict get $found offset_signed_mv] [dict get $other offset_signed_mv]
+} -result {-0.860 0.850}
 
 test figures-strength {strengths come from the two codes} -body {
     set found [trim::figures [sample_results] -40]
