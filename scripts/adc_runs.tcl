@@ -1,0 +1,101 @@
+# ============================================================================
+# adc_runs.tcl  decks and logs of the held-input conversion runs
+# ============================================================================
+
+namespace eval adc_runs {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Codes on both sides of coarse boundaries and full scale of both signs.
+    # Each run converts four of them after a discarded first conversion at
+    # code 100.
+    variable held_codes  {0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
+    variable per_run     4
+    variable first_code  100
+    variable zero_code   16
+}
+
+proc adc_runs::deck {header netlist codes clock_hz cells trim_code} {
+    variable root
+    set lines [list "* adc run, codes $codes at $clock_hz Hz" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        $cells \
+        ".param tclk = {1/$clock_hz}" \
+        ".param conversions = [llength $codes]" \
+        ".param trim_code = $trim_code"]
+    set index 0
+    foreach code $codes {
+        lappend lines ".param code$index = $code"
+        incr index
+    }
+
+    # ngspice lowers the case of a sim_args path, so the logic is linked here
+    lappend lines \
+        ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim.vvp\"\] delay=1.8n" \
+        ".include \"[file join $root benches adc_core.inc]\"" \
+        ".end"
+    return [join $lines \n]
+}
+
+# Folders and decks of the runs that convert the given inputs, each run
+# led by the discarded first conversion.
+proc adc_runs::prepare {folder header netlist inputs clock_hz cells trim_code} {
+    variable root
+    variable per_run
+    variable first_code
+    set folders {}
+    for {set start 0} {$start < [llength $inputs]} {incr start $per_run} {
+        set run [file join $folder run[expr {$start / $per_run}]]
+        file mkdir $run
+        file delete [file join $run cosim.vvp]
+        file link -symbolic [file join $run cosim.vvp] [file join $root build sar8_cosim.vvp]
+        set codes [list $first_code {*}[lrange $inputs $start [expr {$start + $per_run - 1}]]]
+        set handle [open [file join $run adc.sp] w]
+        puts $handle [deck $header $netlist $codes $clock_hz $cells $trim_code]
+        close $handle
+        lappend folders $run
+    }
+    return $folders
+}
+
+proc adc_runs::command {run} {
+    return [list sh -c "cd '$run' && exec ngspice -b adc.sp > adc.log 2>&1"]
+}
+
+# The same with its CPU time written to cpu.txt, for runs outside CI.
+proc adc_runs::timed_command {run} {
+    return [list sh -c "cd '$run' && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b adc.sp > adc.log 2>&1"]
+}
+
+# Lines of a log that void its run, as ngspice prints them.
+proc adc_runs::log_faults {path} {
+    if {![file readable $path]} {
+        return [list "no log $path"]
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set faults {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|error:|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|failed!} $line]} {
+            lappend faults [string trim $line]
+        }
+    }
+    return $faults
+}
+
+# User and system seconds that /usr/bin/time wrote for one run.
+proc adc_runs::cpu_seconds {run} {
+    set path [file join $run cpu.txt]
+    if {![file readable $path]} {
+        error "no CPU time in $run"
+    }
+    set handle [open $path]
+    set text [string trim [read $handle]]
+    close $handle
+    set last [lindex [split $text \n] end]
+    if {[llength $last] != 2 || ![string is double -strict [lindex $last 0]] || ![string is double -strict [lindex $last 1]]} {
+        error "unreadable CPU time in $path: '$last'"
+    }
+    return [expr {[lindex $last 0] + [lindex $last 1]}]
+}
