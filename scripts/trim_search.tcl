@@ -27,6 +27,13 @@ namespace eval trim {
         offset_trim_low offset_trim_other offset_corner_low
         offset_corner_other offset_corner_zero
     }
+
+    # Vectors that the comparator deck echoes as results
+    variable results {
+        code_low code_other offset_trim_low offset_trim_other offset_corner_low
+        offset_corner_other offset_corner_zero bias_trim bias_corner runs
+        unresolved incomplete bracket_failures
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -90,9 +97,10 @@ Xload_n   out_b 0 0 vdd_logic vdd_logic decision_b sky130_fd_sc_hd__buf_1
 # Control blocks
 # ----------------------------------------------------------------------------
 
-# One decision at the present code and vd_mv. The first point of the
-# transient is the reset-phase operating point, where only the bias flows.
-proc trim::decide {} {
+# One decision of the comparator deck at the present code and vd_mv. The
+# first point of the transient is the reset-phase operating point, where
+# only the bias flows.
+proc trim::comparator_decision {} {
     variable decision_stop
     set lines {}
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -120,59 +128,69 @@ proc trim::decide {} {
     return [join $lines \n]
 }
 
-# Successive approximation of the code toward half of the decisions high,
-# with shorted inputs. It leaves code_low at the highest code whose
-# decision is low, so code_low + 1 is the lowest code whose decision is high.
-proc trim::code_search {} {
-    variable ones_rise_with_code
-    set too_many [expr {$ones_rise_with_code ? 1 : 0}]
+# The search with shorted inputs. A successive approximation sets the code
+# toward half of the decisions high, and the input-referred offset is then
+# bisected at each code of offsets, a list of code expression and target
+# vector. decide is a command prefix whose result holds the lines of one
+# decision at the vectors code and vd_mv, which leave decision at 1 or 0 and
+# count runs, unresolved and incomplete. rising tells whether more code
+# gives more decisions high. The search leaves code_low at the highest code
+# that does not give too many decisions high, so code_other = code_low + 1
+# gives too many, except at the top of the range where it is code 30.
+proc trim::search {decide rising offsets {bisections 12}} {
+    set too_many [expr {$rising ? 1 : 0}]
     return [join [list \
         "let code = 0" \
         "let weight = 16" \
         "let vd_mv = 0" \
         "while weight ge 1" \
         "  let code = code + weight" \
-        [decide] \
+        [{*}$decide] \
         "  if decision eq $too_many" \
         "    let code = code - weight" \
         "  end" \
         "  let weight = floor(weight / 2)" \
         "end" \
-        "let code_low = code"] \n]
+        "let code_low = code" \
+        "let code_other = code_low + 1 - 2 * (code_low ge 31)" \
+        [offsets $decide $offsets $bisections]] \n]
 }
 
-# Input-referred offset at one code, by bisection of the differential input
-# between -range_mv and +range_mv. Both ends are checked first, and a miss
-# there is counted in bracket_failures.
-proc trim::offset_search {code_expression target} {
+# Input-referred offset at each code, by bisection of the differential
+# input between -range_mv and +range_mv. Both ends are checked first, and a
+# miss there is counted in bracket_failures.
+proc trim::offsets {decide offsets {bisections 12}} {
     variable range_mv
-    variable bisections
-    return [join [list \
-        "let code = $code_expression" \
-        "let low = -$range_mv" \
-        "let high = $range_mv" \
-        "let vd_mv = low" \
-        [decide] \
-        "if decision ne 0" \
-        "  let bracket_failures = bracket_failures + 1" \
-        "end" \
-        "let vd_mv = high" \
-        [decide] \
-        "if decision ne 1" \
-        "  let bracket_failures = bracket_failures + 1" \
-        "end" \
-        "let step = 0" \
-        "while step lt $bisections" \
-        "  let vd_mv = (low + high) / 2" \
-        [decide] \
-        "  if decision eq 1" \
-        "    let high = vd_mv" \
-        "  else" \
-        "    let low = vd_mv" \
-        "  end" \
-        "  let step = step + 1" \
-        "end" \
-        "let $target = (low + high) / 2"] \n]
+    set lines {}
+    foreach {expression target} $offsets {
+        lappend lines \
+            "let code = $expression" \
+            "let low = -$range_mv" \
+            "let high = $range_mv" \
+            "let vd_mv = low" \
+            [{*}$decide] \
+            "if decision ne 0" \
+            "  let bracket_failures = bracket_failures + 1" \
+            "end" \
+            "let vd_mv = high" \
+            [{*}$decide] \
+            "if decision ne 1" \
+            "  let bracket_failures = bracket_failures + 1" \
+            "end" \
+            "let step = 0" \
+            "while step lt $bisections" \
+            "  let vd_mv = (low + high) / 2" \
+            [{*}$decide] \
+            "  if decision eq 1" \
+            "    let high = vd_mv" \
+            "  else" \
+            "    let low = vd_mv" \
+            "  end" \
+            "  let step = step + 1" \
+            "end" \
+            "let $target = (low + high) / 2"
+    }
+    return [join $lines \n]
 }
 
 # Supply and temperature of one condition. alterparam and reset keep the
@@ -188,40 +206,43 @@ proc trim::condition {vdd temp} {
 
 proc trim::control {corner_vdd corner_temp} {
     variable state
+    variable results
     variable trim_vdd
     variable trim_temp
     variable zero_code
+    variable bisections
+    variable ones_rise_with_code
     set lines [list ".control" "set num_threads=1" "setplot const"]
     foreach name $state {
         lappend lines "let $name = 0"
     }
 
     # trim condition
+    set decide trim::comparator_decision
     lappend lines \
         [condition $trim_vdd $trim_temp] \
-        [code_search] \
-        "let bias_trim = bias_now" \
-        "let code_other = code_low + 1 - 2 * (code_low ge 31)" \
-        [offset_search code_low offset_trim_low] \
-        [offset_search code_other offset_trim_other]
+        [search $decide $ones_rise_with_code \
+            {code_low offset_trim_low code_other offset_trim_other} $bisections] \
+        "let bias_trim = bias_now"
 
     # corner condition
     lappend lines \
         [condition $corner_vdd $corner_temp] \
-        [offset_search code_low offset_corner_low] \
+        [offsets $decide {code_low offset_corner_low} $bisections] \
         "let bias_corner = bias_now" \
-        [offset_search code_other offset_corner_other] \
-        [offset_search $zero_code offset_corner_zero]
+        [offsets $decide [list code_other offset_corner_other $zero_code offset_corner_zero] $bisections]
 
-    # results
-    foreach name {
-        code_low code_other offset_trim_low offset_trim_other offset_corner_low
-        offset_corner_other offset_corner_zero bias_trim bias_corner runs
-        unresolved incomplete bracket_failures
-    } {
+    lappend lines [echo_results $results] ".endc"
+    return [join $lines \n]
+}
+
+# Result lines and the end marker that parse looks for
+proc trim::echo_results {names} {
+    set lines {}
+    foreach name $names {
         lappend lines "echo \"RESULT $name \$&$name\""
     }
-    lappend lines "echo \"RESULT end 1\"" ".endc"
+    lappend lines "echo \"RESULT end 1\""
     return [join $lines \n]
 }
 
@@ -257,12 +278,11 @@ proc trim::simulate {deck folder} {
 
 # The RESULT lines of a log, checked for ngspice errors, a missing end
 # marker, and names that are missing, repeated or not numbers.
-proc trim::parse {text} {
-    set names {
-        code_low code_other offset_trim_low offset_trim_other offset_corner_low
-        offset_corner_other offset_corner_zero bias_trim bias_corner runs
-        unresolved incomplete bracket_failures end
+proc trim::parse {text {names {}}} {
+    if {$names eq ""} {
+        set names $trim::results
     }
+    lappend names end
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR|error:|Fatal)|Timestep too small|simulation\(s\) aborted|no such vector|not found} $line]} {
             error "ngspice reported: [string trim $line]"
@@ -294,14 +314,11 @@ proc trim::parse {text} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# The code is the one of the two SAR neighbours with the smaller offset at
-# the trim condition, as a count of half the decisions high would pick it.
-proc trim::figures {results corner_temp} {
-    variable trim_temp
+# Checks common to every search: decisions were simulated in full and the
+# bisections found their brackets.
+proc trim::check_runs {results} {
     variable range_mv
-    variable resolution_mv
     dict with results {}
-
     if {$runs < 1} {
         error "no decision was simulated"
     }
@@ -314,40 +331,60 @@ proc trim::figures {results corner_temp} {
     if {$code_low < 0 || $code_low > 31 || $code_low != int($code_low)} {
         error "trim code $code_low out of range"
     }
+}
+
+# The code is the one of the two SAR neighbours with the smaller offset at
+# the trim condition, as a count of half the decisions high would pick it.
+# Its result is the chosen code and whether it is code_other.
+proc trim::choice {results rising} {
+    variable resolution_mv
+    dict with results {}
 
     # Each SAR neighbour must lie on its own side of zero offset. At an end
     # of the code range the outer code may lie beyond zero, and its offset
     # is then reported as it is.
+    set sign [expr {$rising ? 1 : -1}]
     set tolerance $resolution_mv
-    set low_wrong [expr {$code_low > 0 && $offset_trim_low < -$tolerance}]
-    set other_wrong [expr {$code_low < 31 && $offset_trim_other > $tolerance}]
+    set low_wrong [expr {$code_low > 0 && $sign * $offset_trim_low < -$tolerance}]
+    set other_wrong [expr {$code_low < 31 && $sign * $offset_trim_other > $tolerance}]
     if {$low_wrong || $other_wrong} {
         error "trim search did not converge: offset $offset_trim_low mV at code\
             $code_low and $offset_trim_other mV at code $code_other"
     }
 
+    # A search run against the trim's own direction also ends at a range
+    # end, where only the order of the two offsets shows it.
+    set rise [expr {($offset_trim_other - $offset_trim_low) * ($code_other - $code_low)}]
+    if {$sign * $rise > -$tolerance} {
+        error "trim acts against the search direction: offset $offset_trim_low mV at\
+            code $code_low and $offset_trim_other mV at code $code_other"
+    }
+
+    if {abs($offset_trim_other) < abs($offset_trim_low)} {
+        return [list [expr {int($code_other)}] 1]
+    }
+    return [list [expr {int($code_low)}] 0]
+}
+
+proc trim::figures {results corner_temp} {
+    variable trim_temp
+    variable ones_rise_with_code
+    check_runs $results
+    lassign [choice $results $ones_rise_with_code] code other
+    dict with results {}
+
     if {abs($corner_temp - $trim_temp) > 10 && abs($bias_corner - $bias_trim) < 0.01 * abs($bias_trim)} {
         error "bias current $bias_trim uA did not change with temperature"
     }
 
-    if {abs($offset_trim_other) < abs($offset_trim_low)} {
-        set code $code_other
-        set corner_offset $offset_corner_other
-    } else {
-        set code $code_low
-        set corner_offset $offset_corner_low
-    }
-
+    set corner_offset [expr {$other ? $offset_corner_other : $offset_corner_low}]
     set strength_trim [expr {abs($offset_trim_low - $offset_trim_other)}]
     set strength_corner [expr {abs($offset_corner_low - $offset_corner_other)}]
-    if {$strength_trim <= 0} {
-        error "trim strength is zero"
-    }
     return [dict create \
         offset_mv              [format %.3f [expr {abs($corner_offset)}]] \
         offset_signed_mv       [format %.3f $corner_offset] \
         pretrim_offset_mv      [format %.3f [expr {abs($offset_corner_zero)}]] \
-        trim_code              [expr {int($code)}] \
+        trim_code              $code \
         strength_trim_mv       [format %.3f $strength_trim] \
         strength_corner_mv     [format %.3f $strength_corner] \
         strength_change_pct    [format %.1f [expr {100.0 * ($strength_corner / $strength_trim - 1)}]] \

@@ -24,10 +24,14 @@ proc model_offset {model code temp vdd} {
 }
 
 # Figures that the search must find, worked out from the model directly.
-proc expected_figures {model vdd temp} {
+# The decision at zero input is high where the offset is negative, and the
+# search ends at the highest code whose decision is low (high where the
+# trim acts the other way).
+proc expected_figures {model vdd temp {rising 1}} {
     set low 0
     for {set code 0} {$code < 32} {incr code} {
-        if {[model_offset $model $code 27 1.8] >= 0} {
+        set high [expr {[model_offset $model $code 27 1.8] < 0}]
+        if {$high != $rising} {
             set low $code
         }
     }
@@ -45,8 +49,9 @@ proc expected_figures {model vdd temp} {
         strength_corner_mv [expr {abs([model_offset $model $low $temp $vdd] - [model_offset $model $other $temp $vdd])}]]
 }
 
-# One run of the trim procedure on the behavioural comparator.
-proc run_model {model vdd temp} {
+# One run of the trim procedure on the behavioural comparator, searching in
+# the given direction.
+proc run_model {model vdd temp {rising 1}} {
     global netlist library
     set folder [makeDirectory run_[clock clicks]]
     set header [file join $folder header.spice]
@@ -57,7 +62,11 @@ proc run_model {model vdd temp} {
         puts $file ".param $name=$value"
     }
     close $file
-    return [trim::run $header $netlist $library $folder $vdd $temp]
+    set saved $trim::ones_rise_with_code
+    set trim::ones_rise_with_code $rising
+    set failed [catch {trim::run $header $netlist $library $folder $vdd $temp} result options]
+    set trim::ones_rise_with_code $saved
+    return -options $options $result
 }
 
 proc close_to {found expected tolerance} {
@@ -140,6 +149,28 @@ test trim-beyond-codes {offset beyond the trim range keeps its residual} -body {
 test trim-beyond-codes-code {offset beyond the trim range ends at code 0} -body {
     dict get [run_model [dict replace $negative offset_mv -45] 1.62 85] trim_code
 } -result 0
+
+test trim-beyond-codes-top {offset beyond the top of the trim range ends at code 31} -body {
+    set model [dict replace $positive offset_mv 40]
+    set found [run_model $model 1.62 -40]
+    list [dict get $found trim_code] [check_figures $found [expected_figures $model 1.62 -40]]
+} -result {31 {}}
+
+# A trim that acts the other way: more code, fewer decisions high
+set falling [dict create offset_mv 7.3 offset_tc 0.02 strength_mv -1.9 strength_tc 1e-3 strength_vc 0.2]
+
+test trim-falling {a falling trim searched as falling} -body {
+    set found [run_model $falling 1.62 -40 0]
+    list [dict get $found trim_code] [check_figures $found [expected_figures $falling 1.62 -40 0]]
+} -result {12 {}}
+
+test trim-falling-wrong-way {a falling trim searched as rising fails} -body {
+    run_model $falling 1.62 -40 1
+} -returnCodes error -match glob -result {trim acts against the search direction*}
+
+test trim-rising-wrong-way {a rising trim searched as falling fails} -body {
+    run_model $positive 1.62 -40 0
+} -returnCodes error -match glob -result {trim acts against the search direction*}
 
 test trim-out-of-range {offset beyond the search range fails} -body {
     run_model [dict replace $positive offset_mv 80] 1.62 -40
