@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff crossings
+.PHONY: all main netlists rtl layout layout-plot layout-calibrate test unit signoff crossings trim yield
 
 all: main
 
@@ -90,3 +90,55 @@ test: unit signoff
 # Takes about a quarter of an hour on two cores and writes doc/crossings.md.
 crossings: netlists rtl layout
 	tclsh scripts/crossings.tcl
+
+# -----------------------------------------------------------------------------
+# Converter trim and trimmed yield outside CI
+# -----------------------------------------------------------------------------
+
+# signoff sim numbers the samples of a row from seed 1, and a header of
+# sample N differs from the nominal one only in MC_MM_SWITCH=1 and seed=N.
+# So SAMPLE=N runs the nominal corner with --samples 0 and lets the bench
+# draw sample N itself, which equals the yield run's sample N. SAMPLE=0 has
+# no mismatch. The trim takes about 10 CPU minutes and writes
+# build/trim/trim_CORNER_SAMPLE.txt.
+CORNER ?= tt
+SAMPLE ?= 0
+
+trim: netlists rtl layout
+	signoff sim signoff/trim/trim.toml trim_converter --corner $(CORNER) --samples 0 \
+	    -D sample=$(SAMPLE) -j 1 --out build/signoff/trim_$(CORNER)_$(SAMPLE)
+	@test -s build/trim/trim_$(CORNER)_$(SAMPLE).txt
+	@cat build/trim/trim_$(CORNER)_$(SAMPLE).txt
+
+# Each of YIELD_SAMPLES samples is trimmed and converts the 16 held inputs at
+# ss_cold, one ngspice at a time, YIELD_JOBS samples side by side. A sample
+# takes about half a CPU hour. YIELD_SAMPLE=N with YIELD_INPUTS=0,255 runs
+# sample N alone on a few inputs, to try the flow. The table is written
+# whatever the samples give, failures included.
+YIELD_SAMPLES ?= 9
+YIELD_JOBS    ?= 3
+YIELD_SAMPLE  ?= 0
+YIELD_INPUTS  ?= all
+YIELD_OUT     := build/signoff/yield
+ifeq ($(YIELD_SAMPLE),0)
+YIELD_SEEDS   := $(shell seq 1 $(YIELD_SAMPLES))
+YIELD_RUN     := signoff sim signoff/trim/trim.toml yield --corner ss_cold --samples $(YIELD_SAMPLES) \
+                 -j $(YIELD_JOBS) -D inputs=$(YIELD_INPUTS) --out $(YIELD_OUT)
+else
+YIELD_SEEDS   := $(YIELD_SAMPLE)
+YIELD_RUN     := signoff sim signoff/trim/trim.toml yield --corner ss_cold --samples 0 \
+                 -D sample=$(YIELD_SAMPLE) -D inputs=$(YIELD_INPUTS) -j 1 --out $(YIELD_OUT)
+endif
+
+yield: netlists rtl layout
+	@mkdir -p build/yield
+	@{ echo "commit = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/yield.md' || echo ' with uncommitted changes')"; \
+	   echo "started = $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	   echo "corner = ss_cold"; \
+	   echo "corner_text = ss, 1.62 V, -40 C, passives high"; \
+	   echo "seeds = $(YIELD_SEEDS)"; \
+	   echo "inputs = $$(tclsh <<< 'source scripts/adc_runs.tcl; puts [expr {"$(YIELD_INPUTS)" eq "all" ? $$adc_runs::held_codes : [split "$(YIELD_INPUTS)" ,]}]')"; \
+	   echo "command = make yield YIELD_SAMPLES=$(YIELD_SAMPLES) YIELD_JOBS=$(YIELD_JOBS) YIELD_SAMPLE=$(YIELD_SAMPLE) YIELD_INPUTS=$(YIELD_INPUTS)"; \
+	 } > build/yield/run.txt
+	$(YIELD_RUN) || echo "some samples failed or missed, see the table"
+	tclsh scripts/yield_table.tcl build/yield/run.txt $(YIELD_OUT)/spec/yield doc/yield.md

@@ -23,8 +23,14 @@ proc adc_runs::deck {header netlist codes clock_hz cells trim_code} {
         ".param tclk = {1/$clock_hz}" \
         ".param conversions = [llength $codes]" \
         ".param trim_code = $trim_code"]
+    # adc_core.inc holds five codes, so a shorter run repeats its last one
+    # in conversions that are not simulated
+    set padded $codes
+    while {[llength $padded] < 5} {
+        lappend padded [lindex $codes end]
+    }
     set index 0
-    foreach code $codes {
+    foreach code $padded {
         lappend lines ".param code$index = $code"
         incr index
     }

@@ -9,3 +9,7 @@ Bx X VGND V = v(A,VGND) > v(VPWR,VGND) / 2 ? v(VPWR,VGND) : 0
 .subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
 Bx X VGND V = v(A,VGND) > v(VPWR,VGND) / 2 ? v(VPWR,VGND) : 0
 .ends
+
+.subckt sky130_fd_sc_hd__buf_4 A VGND VNB VPB VPWR X
+Bx X VGND V = v(A,VGND) > v(VPWR,VGND) / 2 ? v(VPWR,VGND) : 0
+.ends

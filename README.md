@@ -97,9 +97,14 @@ locked corners were run by `make crossings` and are listed in
 the test or run that covers each, are in `doc/design_review.rst`, and the
 recorded design attempts in `doc/attempts.md`.
 
+The production trim of the whole converter is `make trim`, described in
+`doc/trim.md`. The trimmed yield of fixed-seed mismatch samples at ss_cold
+is `make yield`, whose generated table is `doc/yield.md`. Neither is part of
+CI.
+
 A row marked unmet or not built stands in `signoff/pending` with its reason,
-as do the rows that miss at the crossings, the model, the trim make target, the
-datasheet and the two planted faults still to come.
+as do the rows that miss at the crossings, the model, the datasheet and the
+two planted faults still to come.
 
 ## 3 Layout
 
@@ -142,6 +147,8 @@ listed in `signoff/pending`.
 | `make` | Netlists the schematics, draws the array, compiles the logic and converts the 16 held inputs at the typical corner on the extracted array, then prints input, ideal code and code. |
 | `make test` | Builds from source, runs the project's own tests, runs `signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. |
 | `make crossings` | Runs the block benches at the crossings outside the locked corners and writes `doc/crossings.md`, in about 15 minutes on two cores. Not part of CI. |
+| `make trim CORNER=tt SAMPLE=0` | Trims the whole converter at 1.8 V and 27 C on the corner's process and passives, with mismatch sample SAMPLE (0 for none), and writes the code and the pre-trim offset to `build/trim/`, in about 10 CPU minutes. Not part of CI. |
+| `make yield` | Trims 9 fixed-seed mismatch samples and converts the 16 held inputs of each at ss_cold, three samples side by side, and writes `doc/yield.md`, in about 90 minutes. Not part of CI. |
 | `make layout-plot`, `make layout-calibrate` | Draw the layout picture, and rewrite the lane trim table from extracted weights. Not part of CI. |
 
 `.ci/run` installs the Debian packages it uses (make, tcl, tcllib), checks
@@ -216,4 +223,4 @@ that registers b8.
 | `scripts/` | Measurement code, the fine-phase table search and the crossing table |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `tests/` | Tests of the measurement code and the logic |
-| `doc/` | Plan review, recorded design attempts, crossing table, design-failure notes and the layout picture |
+| `doc/` | Plan review, recorded design attempts, crossing table, converter trim and its yield table, design-failure notes and the layout picture |
