@@ -42,7 +42,7 @@ The search itself is the procedure `trim::search` in `scripts/trim_search.tcl`, 
 
 ## 5 Results
 
-The runs of the procedure are listed in the following table. Each ran on transistors with the extracted split arrays, on commit 4c1d8e0 or its parent with the same procedure, one ngspice at a time.
+The runs of the procedure are listed in the following table. Each ran on transistors with the extracted split arrays, from the working tree on top of commit e1eab4b, whose trim procedure is the one committed in 788ac9c, one ngspice at a time.
 
 | Run | Corner process | Sample | Code | Pre-trim offset | Offset left | Step between the two codes | CPU time |
 |---|---|---|---|---|---|---|---|
