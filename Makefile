@@ -99,7 +99,7 @@ crossings: netlists rtl layout
 # sample N differs from the nominal one only in MC_MM_SWITCH=1 and seed=N.
 # So SAMPLE=N runs the nominal corner with --samples 0 and lets the bench
 # draw sample N itself, which equals the yield run's sample N. SAMPLE=0 has
-# no mismatch. The trim takes about 10 CPU minutes and writes
+# no mismatch. The trim takes 7 to 11 CPU minutes and writes
 # build/trim/trim_CORNER_SAMPLE.txt.
 CORNER ?= tt
 SAMPLE ?= 0

@@ -1,5 +1,5 @@
 # ============================================================================
-# trim_search.tcl  comparator trim code and offset search
+# trim_search.tcl  trim search, and the comparator deck it trims
 # ============================================================================
 
 source [file join [file dirname [info script]] kit_cells.tcl]

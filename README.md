@@ -147,7 +147,7 @@ listed in `signoff/pending`.
 | `make` | Netlists the schematics, draws the array, compiles the logic and converts the 16 held inputs at the typical corner on the extracted array, then prints input, ideal code and code. |
 | `make test` | Builds from source, runs the project's own tests, runs `signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. |
 | `make crossings` | Runs the block benches at the crossings outside the locked corners and writes `doc/crossings.md`, in about 15 minutes on two cores. Not part of CI. |
-| `make trim CORNER=tt SAMPLE=0` | Trims the whole converter at 1.8 V and 27 C on the corner's process and passives, with mismatch sample SAMPLE (0 for none), and writes the code and the pre-trim offset to `build/trim/`, in about 10 CPU minutes. Not part of CI. |
+| `make trim CORNER=tt SAMPLE=0` | Trims the whole converter at 1.8 V and 27 C on the corner's process and passives, with mismatch sample SAMPLE (0 for none), and writes the code and the pre-trim offset to `build/trim/`, in 7 to 11 CPU minutes. Not part of CI. |
 | `make yield` | Trims 9 fixed-seed mismatch samples and converts the 16 held inputs of each at ss_cold, three samples side by side, and writes `doc/yield.md`, in about 90 minutes. Not part of CI. |
 | `make layout-plot`, `make layout-calibrate` | Draw the layout picture, and rewrite the lane trim table from extracted weights. Not part of CI. |
 
