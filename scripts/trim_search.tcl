@@ -345,6 +345,7 @@ proc trim::figures {results corner_temp} {
     }
     return [dict create \
         offset_mv              [format %.3f [expr {abs($corner_offset)}]] \
+        offset_signed_mv       [format %.3f $corner_offset] \
         pretrim_offset_mv      [format %.3f [expr {abs($offset_corner_zero)}]] \
         trim_code              [expr {int($code)}] \
         strength_trim_mv       [format %.3f $strength_trim] \

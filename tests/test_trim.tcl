@@ -204,6 +204,11 @@ test figures-low-nearer {the same choice with the neighbours swapped} -body {
     list [dict get $found trim_code] [dict get $found offset_mv]
 } -result {19 0.850}
 
+test figures-signed {the signed offset keeps the chosen code's sign} -body {
+    list [dict get [trim::figures [sample_results] -40] offset_signed_mv] \
+        [dict get [trim::figures [dict replace [sample_results] offset_trim_low 0.3 offset_trim_other -1.6] -40] offset_signed_mv]
+} -result {-0.860 0.850}
+
 test figures-strength {strengths come from the two codes} -body {
     set found [trim::figures [sample_results] -40]
     list [dict get $found strength_trim_mv] [dict get $found strength_corner_mv] \
