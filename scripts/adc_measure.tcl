@@ -357,15 +357,44 @@ proc adc_measure::summary {runs} {
         top_low_v $lowest top_low_node $where]
 }
 
-# Code table of the main job.
-proc adc_measure::write_table {records path} {
+# Worst |transistor code - model code| over inputs in the same order.
+proc adc_measure::model_agreement {codes model_codes} {
+    if {[llength $codes] == 0} {
+        error "no transistor code to compare"
+    }
+    if {[llength $codes] != [llength $model_codes]} {
+        error "[llength $codes] transistor codes against [llength $model_codes] model codes"
+    }
+    set worst 0
+    foreach code $codes model $model_codes {
+        if {![string is integer -strict $code] || ![string is integer -strict $model]} {
+            error "codes '$code' and '$model' are not both integers"
+        }
+        set worst [expr {max($worst, abs($code - $model))}]
+    }
+    return $worst
+}
+
+# Code table of the main job, with the model's codes where given.
+proc adc_measure::write_table {records path {model_codes {}}} {
+    if {[llength $model_codes] > 0 && [llength $model_codes] != [llength $records]} {
+        error "[llength $model_codes] model codes for [llength $records] inputs"
+    }
     set handle [open $path w]
-    puts $handle [format "%-6s %12s %8s %8s %8s" input "vin (mV)" ideal code error]
+    set heading [format "%-6s %12s %8s %8s %8s" input "vin (mV)" ideal code error]
+    if {[llength $model_codes] > 0} {
+        append heading [format " %8s" model]
+    }
+    puts $handle $heading
     set index 0
     foreach record $records {
         lassign $record instant differential vref ideal code
-        puts $handle [format "%-6d %12.2f %8d %8d %8d" [incr index] [expr {1000 * $differential}] \
+        set line [format "%-6d %12.2f %8d %8d %8d" [incr index] [expr {1000 * $differential}] \
             $ideal $code [expr {$code - $ideal}]]
+        if {[llength $model_codes] > 0} {
+            append line [format " %8d" [lindex $model_codes [expr {$index - 1}]]]
+        }
+        puts $handle $line
     }
     close $handle
 }

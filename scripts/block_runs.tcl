@@ -152,14 +152,16 @@ proc blocks::state_levels {state} {
 }
 
 # One copy of the array, its ports named by the exposed netlist. Bottom
-# plates are grounded unless the copy is the sampling one, and every gate
-# line goes to a node of its kind, so that a state is set by a few sources.
+# plates are grounded unless the copy is the sampling one, exposed top nets
+# float, and every gate line goes to a node of its kind, so that a state is
+# set by a few sources.
 proc blocks::array_line {ports name} {
     set nodes {}
     foreach port $ports {
         switch -regexp -- $port {
             {^b[pn][0-9]+$}           { lappend nodes [expr {$name eq "sample" ? "${name}_$port" : 0}] }
             {^(x_p|x_n|y_p|y_n|vcm)$} { lappend nodes ${name}_$port }
+            {^t[pn][0-9]+$}           { lappend nodes ${name}_$port }
             {^sec_g[0-9]+$}           { lappend nodes ${name}_sec }
             {^sec_gb[0-9]+$}          { lappend nodes ${name}_sec_b }
             {^s_g$}                   { lappend nodes ${name}_s }

@@ -341,4 +341,48 @@ test table-known "the code table lists input, ideal code, code and error" {
     list [llength $lines] [lindex $lines 1 4] [lindex $lines 2 4]
 } {3 1 0}
 
+test table-model "the model's codes follow in their own column" {
+    set path [file join $scratch codes_model.txt]
+    adc_measure::write_table {{0 -0.0047 1.2 127 128} {0 0.0047 1.2 128 128}} $path {127 129}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list [lindex $lines 0 end] [lindex $lines 1 5] [lindex $lines 2 5]
+} {model 127 129}
+
+test table-model-short "fewer model codes than inputs fail" -body {
+    adc_measure::write_table {{0 -0.0047 1.2 127 128} {0 0.0047 1.2 128 128}} \
+        [file join $scratch codes_short.txt] {127}
+} -returnCodes error -match glob -result "*1 model codes for 2 inputs*"
+
+# ----------------------------------------------------------------------------
+# agreement with the model
+# ----------------------------------------------------------------------------
+
+test agreement-known "the worst difference over the inputs" {
+    adc_measure::model_agreement {10 20 30} {10 22 29}
+} 2
+
+test agreement-order "the same worst with the larger miss last, and below" {
+    list [adc_measure::model_agreement {30 20 10} {29 20 13}] \
+        [adc_measure::model_agreement {10 20 30} {13 20 29}] \
+        [adc_measure::model_agreement {13 20 29} {10 20 30}]
+} {3 3 3}
+
+test agreement-equal "equal codes agree to zero" {
+    adc_measure::model_agreement {0 128 255} {0 128 255}
+} 0
+
+test agreement-missing "a model code missing fails" -body {
+    adc_measure::model_agreement {10 20 30} {10 20}
+} -returnCodes error -match glob -result "*3 transistor codes against 2 model codes*"
+
+test agreement-empty "no codes fail" -body {
+    adc_measure::model_agreement {} {}
+} -returnCodes error -match glob -result "*no transistor code*"
+
+test agreement-garbled "a model code that is not a number fails" -body {
+    adc_measure::model_agreement {10 20} {10 x}
+} -returnCodes error -match glob -result "*not both integers*"
+
 cleanupTests
