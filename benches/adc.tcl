@@ -5,6 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts adc_measure.tcl]
 source [file join $root scripts kit_cells.tcl]
+source [file join $root scripts block_runs.tcl]
+source [file join $root scripts model_measure.tcl]
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -18,13 +20,18 @@ set held_codes  {0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
 set per_run     4
 set first_code  100
 
-if {[llength $argv] != 1 || ![string is double -strict [lindex $argv 0]]} {
-    puts stderr "usage: adc.tcl CLOCK_HZ"
+# trim pins of the deck
+set zero_trim   16
+
+if {[llength $argv] ni {1 2} || ![string is double -strict [lindex $argv 0]]
+        || ([llength $argv] == 2 && [lindex $argv 1] ne "model")} {
+    puts stderr "usage: adc.tcl CLOCK_HZ ?model?"
     exit 1
 }
 set clock_hz [lindex $argv 0]
+set with_model [expr {[llength $argv] == 2}]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VREF PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "adc: $name is not set"
         exit 1
@@ -121,8 +128,39 @@ if {[catch {
     exit 1
 }
 
+# ----------------------------------------------------------------------------
+# Model on the same inputs
+# ----------------------------------------------------------------------------
+
+# Block runs at this corner with the deck's trim code, after the converter
+# runs so that they do not share the machine with them. The transient has
+# no noise, so the model converts without it.
+if {$with_model} {
+    if {[catch {
+        lassign [blocks::run $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $library \
+            [file join $env(SIGNOFF_DIR) blocks] $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) \
+            $env(SIGNOFF_VREF) $zero_trim] parameters
+        set params [model::write_params [file join $env(SIGNOFF_DIR) sar8_model.params] $parameters \
+            "block runs at this corner, trim code $zero_trim"]
+        set vref $env(SIGNOFF_VREF)
+        set inputs [lmap code $held_codes {expr {($code + 0.5) * 2.0 * $vref / 256 - $vref}}]
+        set model_codes [model::convert $params $inputs -noise 0]
+        set records [dict get $figures records]
+        set agreement [adc_measure::model_agreement [lmap record $records {lindex $record 4}] $model_codes]
+        adc_measure::write_table $records [file join $env(SIGNOFF_DIR) codes.txt] $model_codes
+    } message]} {
+        puts stderr "adc: model: $message"
+        exit 1
+    }
+}
+
 puts "code_error_lsb = [dict get $figures code_error_lsb]"
 puts "codes_off = [dict get $figures codes_off]"
 puts "power_uw = [format %.2f [dict get $figures power_uw]]"
 puts "top_low_v = [format %.4f [dict get $figures top_low_v]]"
 puts "lowest top plate: [dict get $figures top_low_node]"
+if {$with_model} {
+    puts "model_agree_lsb = $agreement"
+    puts "model_offset_mv = [dict get $parameters offset_mv]"
+    puts "model codes: [join $model_codes]"
+}

@@ -41,11 +41,13 @@ proc blocks::read_file {path} {
     return $text
 }
 
-# Starts ngspice on a deck in the background and returns its pipe.
+# Starts ngspice on a deck in the background and returns its pipe. Its
+# stderr goes to a file of its own, because notes written there unbuffered
+# can split a buffered RESULT line of stdout.
 proc blocks::start {deck folder name} {
     set path [file join $folder $name.sp]
     write_file $path $deck
-    return [open "|sh -c {cd '$folder' && exec ngspice -b $name.sp > $name.log 2>&1}" r]
+    return [open "|sh -c {cd '$folder' && exec ngspice -b $name.sp > $name.log 2> $name.err}" r]
 }
 
 proc blocks::finish {pipe folder name} {
@@ -53,7 +55,7 @@ proc blocks::finish {pipe folder name} {
     if {[catch {close $pipe} message]} {
         error "ngspice failed on [file join $folder $name.sp]: $message"
     }
-    return [read_file [file join $folder $name.log]]
+    return "[read_file [file join $folder $name.log]]\n[read_file [file join $folder $name.err]]"
 }
 
 # RESULT lines as a dict and SPECTRUM lines as a list of frequency and
@@ -113,8 +115,10 @@ proc blocks::need {results names} {
 # because its figures summarize the weights, and the model needs each one.
 proc blocks::array {header netlist folder vdd} {
     set figures [ratio::run $header $netlist $folder $vdd]
-    set text [read_file [file join $folder ratio_fine.log]]
-    append text \n [read_file [file join $folder ratio_coarse.log]]
+    set text {}
+    foreach name {ratio_fine ratio_coarse} {
+        append text [read_file [file join $folder $name.log]] \n [read_file [file join $folder $name.err]] \n
+    }
     return [list [weights [ratio::parse $text]] $figures]
 }
 

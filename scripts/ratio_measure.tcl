@@ -179,18 +179,25 @@ proc ratio::deck {header netlist ports phase vdd} {
 # Run and read
 # ----------------------------------------------------------------------------
 
+# ngspice writes its notes to stderr unbuffered and its echoes to stdout
+# buffered, so one file for both can split a RESULT line. The two streams
+# go to their own files, and the text read is stdout followed by stderr.
 proc ratio::simulate {deck folder name} {
     set path [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.err]
     set file [open $path w]
     puts $file $deck
     close $file
-    if {[catch {exec ngspice -b $path >& $log} message]} {
+    if {[catch {exec ngspice -b $path > $log 2> $notes} message]} {
         error "ngspice failed on $path: $message"
     }
-    set file [open $log]
-    set text [read $file]
-    close $file
+    set text {}
+    foreach path [list $log $notes] {
+        set file [open $path]
+        append text [read $file] \n
+        close $file
+    }
     return $text
 }
 
