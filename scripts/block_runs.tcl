@@ -704,7 +704,7 @@ proc blocks::density_at {spectrum index f} {
     if {$f >= $f2} {
         return $d2
     }
-    return [expr {exp(log($d1) + (log($d2) - log($d1)) * log($f / $f1) / log($f2 / $f1))}]
+    return [expr {exp(log($d1) + (log($d2) - log($d1)) * log(double($f) / $f1) / log(double($f2) / $f1))}]
 }
 
 # ----------------------------------------------------------------------------

@@ -240,6 +240,12 @@ test noise-white {10 nV/rtHz over 1 ns reads 10 nV * sqrt(1 / 2 ns)} -body {
     near [blocks::noise_uv [white 10e-9] 1.0] 223.6 2.0
 } -result 1
 
+test noise-integer-frequencies {frequencies written as integers read alike} -body {
+    set spectrum {{10000 20e-9} {100000 10e-9} {125893 10e-9} {1000000000 10e-9} {100000000000 10e-9}}
+    set decimal {{1e4 20e-9} {1e5 10e-9} {1.25893e5 10e-9} {1e9 10e-9} {1e11 10e-9}}
+    expr {abs([blocks::noise_uv $spectrum 1.0] - [blocks::noise_uv $decimal 1.0]) < 1e-6}
+} -result 1
+
 test noise-shorter {half the integration time reads sqrt(2) more} -body {
     near [blocks::noise_uv [white 10e-9] 0.5] 316.2 3.0
 } -result 1
@@ -260,6 +266,55 @@ test noise-order {frequencies out of order fail} -body {
 test noise-time {an integration time that is not positive fails} -body {
     blocks::noise_uv [white 10e-9] 0
 } -returnCodes error -match glob -result {integration time is not positive*}
+
+# ----------------------------------------------------------------------------
+# Timing and noise deck on stand-ins of known timing
+# ----------------------------------------------------------------------------
+
+# start-up file as signoff writes it
+set startup [makeDirectory blocks_startup]
+set handle [open [file join $startup .spiceinit] w]
+puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+close $handle
+
+# The timing deck on tests/cases/blocks_stand_in.spice, whose comparator
+# has no offset. Returns the figures and the spectrum.
+proc stand_in_run {offset_mv} {
+    global root startup
+    set folder [makeDirectory blocks_[clock clicks]]
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle ".temp 27\n.param vdd=1.8 vref=1.2"
+    close $handle
+    set netlist [file join $root tests cases blocks_stand_in.spice]
+    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : {}}]
+    set ::env(SPICE_USERINIT_DIR) $startup
+    set failed [catch {
+        set pipe [blocks::start [blocks::timing_deck $header $netlist {} 1.8 16 $offset_mv] $folder timing]
+        lassign [blocks::parse [blocks::finish $pipe $folder timing]] results spectrum
+    } message]
+    set ::env(SPICE_USERINIT_DIR) $saved
+    if {$failed} {
+        error $message
+    }
+    return [list [blocks::timing_figures $results] $spectrum]
+}
+
+test deck-timing-known {0.693 ns decision, 69.3 ps clock and 0.4 ns integration read back} -body {
+    lassign [stand_in_run 0.0] figures
+    list [near [dict get $figures delay_ns] 0.693 0.01] [near [dict get $figures clock_delay_ns] 0.0693 0.003] \
+        [near [dict get $figures integration_ns] 0.4 0.012]
+} -result {1 1 1}
+
+test deck-noise-known {1.82 nV/rtHz read back, 64.4 uV over 0.4 ns} -body {
+    lassign [stand_in_run 0.0] figures spectrum
+    list [llength $spectrum] [near [lindex $spectrum 0 1] 1.821e-9 0.01e-9] \
+        [near [blocks::noise_uv $spectrum 0.4] 64.4 0.5]
+} -result {71 1 1}
+
+test deck-offset-sign {inputs about a wrong offset give a wrong decision, which fails} -body {
+    stand_in_run 5.0
+} -returnCodes error -match regexp -result {wrong sign|ngspice reported.*measure}
 
 # ----------------------------------------------------------------------------
 # Offset at a code
