@@ -37,7 +37,8 @@ The following table lists each failing case with its severity and cover.
        node fixed capacitance budget 32 fF, every term referred through a_k.
      - Row fine_node_capacitance on the ``fine_node`` bench, 31.5 fF at
        ss_cold (now); ``adc`` inputs either side of b5 thresholds (now);
-       model rows dnl, missing_codes and sndr (later).
+       model rows dnl, missing_codes and sndr, and the DNL with the offset
+       at +4 and -4 mV printed by the ``model`` bench (now).
    * - R2
      - A capacitive trim is worth (I/gm)(dC/C) at the input. With a switch tail
        the overdrive halves from 1.8 V, 27 C to 1.62 V, -40 C, so a 10 mV
@@ -55,19 +56,21 @@ The following table lists each failing case with its severity and cover.
      - serious
      - Signal-dependent part of tau at most 0.2 ns at the weakest input.
      - Row sampler_spread on the ``sampler`` bench, unmet at 0.255 ns and
-       listed (now); model row sndr with tau against input (later).
+       listed (now); model row sndr with the lag against input voltage from
+       the sampler block run (now).
    * - R4
      - Below mid-scale the fine interval ends at the b7 threshold, so a 4-unit
        section error e appears as 64 e LSB at codes 127 and 128.
      - serious
      - Extracted section ratios within 0.15 %, top wiring scaled with weight.
-     - split_array configuration ratio row and model dnl row (later).
+     - split_array configuration ratio row and model dnl row (now).
    * - R5
      - The first noise table left out fine-phase kT/C and referred comparator
        noise wrongly, giving 46.3 dB at typical and 45.4 dB at ff_hot.
      - serious
      - Noise budget with every term referred through a_k.
-     - Model row sndr at every corner (later).
+     - Model row sndr at every corner, with the comparator noise estimated
+       from ``.noise`` (now).
    * - R6
      - Read literally, S reopened in cycle 7 and left SCA2 off the comparator
        in the fine phase.
@@ -195,14 +198,14 @@ The following table lists each failing case with its severity and cover.
      - serious
      - The trim bench runs the model's code-edge search for each trimmed
        sample on the extracted capacitances.
-     - Per-sample DNL and missing-code rows of the ``trim`` bench (later).
+     - Rows sample_dnl and sample_missing_codes of the ``trim`` bench (now).
    * - V6
      - The held inputs sit at code centres, which hides up to half an LSB of
        transfer error.
      - minor
      - None for the row. The adc bench prints how many inputs are off their
        code at every corner.
-     - codes_off of the ``adc`` bench (now); the model's code edges (later).
+     - codes_off of the ``adc`` bench and the model's code edges (now).
    * - V7
      - At ff, 1.98 V, -40 C nine of 128 decisions inside the converter went
        against settled inputs of 2.3 to 4.0 mV, in a pattern like a memory of
@@ -222,8 +225,10 @@ The following table lists each failing case with its severity and cover.
      - The locked dnl row is judged on extracted ratios, the DNL yield with the
        random term is printed apart, and the unit's size is one parameter of
        the layout script.
-     - ``layout/split_array.tcl`` unit parameter (now); the model's yield view
-       and the trim bench's per-sample DNL with its MIM draw (later).
+     - ``layout/split_array.tcl`` unit parameter and the trim bench's
+       per-sample DNL with its own MIM draw under the stretch row
+       sample_yield_mim (now). The kit on this machine sets sw_mm_cmim to
+       4.7e-3, which gives 0.166 % for one unit rather than 1.04 %.
    * - W2
      - A ratio row on the coarse weight alone misses a top route that moves
        the fine weight by 4 %.

@@ -113,7 +113,7 @@ proc blocks::need {results names} {
 
 # ratio::run leaves its logs in the folder. They are read again here
 # because its figures summarize the weights, and the model needs each one.
-proc blocks::array {header netlist folder vdd} {
+proc blocks::sections {header netlist folder vdd} {
     set figures [ratio::run $header $netlist $folder $vdd]
     set text {}
     foreach name {ratio_fine ratio_coarse} {
@@ -708,21 +708,6 @@ proc blocks::density_at {spectrum index f} {
 }
 
 # ----------------------------------------------------------------------------
-# Parameter file
-# ----------------------------------------------------------------------------
-
-proc blocks::write_params {path parameters} {
-    set lines {}
-    dict for {name value} $parameters {
-        if {![string is double -strict $value]} {
-            error "parameter $name is not a number: '$value'"
-        }
-        lappend lines [format "%-16s %s" $name $value]
-    }
-    write_file $path [join $lines \n]
-}
-
-# ----------------------------------------------------------------------------
 # All block runs of one corner
 # ----------------------------------------------------------------------------
 
@@ -736,7 +721,7 @@ proc blocks::run {header netlist library folder vdd temp vref trim} {
     file mkdir $folder
     set cells [kit::cells $library $kit_names]
 
-    lassign [array $header $netlist $folder $vdd] weights ratio_figures
+    lassign [sections $header $netlist $folder $vdd] weights ratio_figures
     lassign [ratio::expose [read_file $netlist] {y_p y_n}] exposed ports
     set exposed_path [file join $folder block_netlist.spice]
     write_file $exposed_path $exposed

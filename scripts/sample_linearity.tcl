@@ -45,7 +45,7 @@ proc linearity::nominal_text {text} {
 
 # Section weights with the sample's draw and without mismatch, and the
 # buses of the sample, from three decks run two at a time.
-proc linearity::array {header netlist library folder vdd vref} {
+proc linearity::decks {header netlist library folder vdd vref} {
     set netlist_text [blocks::read_file $netlist]
     lassign [ratio::expose $netlist_text [concat [ratio::top_nets] {y_p y_n}]] exposed ports
     set exposed_path [file join $folder split_array_exposed.spice]
@@ -124,7 +124,7 @@ proc linearity::figures {nominal drawn} {
 proc linearity::run {header netlist library folder vdd temp vref offset_mv} {
     set folder [file normalize $folder]
     file mkdir $folder
-    lassign [array [file normalize $header] [file normalize $netlist] $library $folder $vdd $vref] \
+    lassign [decks [file normalize $header] [file normalize $netlist] $library $folder $vdd $vref] \
         drawn nominal bus_results
     set buses [blocks::bus_figures $bus_results $nominal]
     blocks::need $bus_results vcm_v

@@ -348,18 +348,4 @@ test offset-bad-trim {a trim that is neither search nor a code fails} -body {
     blocks::comparator_offset h n l f 1.8 27 40
 } -returnCodes error -match glob -result {trim must be search or a code*}
 
-# ----------------------------------------------------------------------------
-# Parameter file
-# ----------------------------------------------------------------------------
-
-test params-written {one name and value a line} -body {
-    set path [makeFile {} blocks.params]
-    blocks::write_params $path {vref 1.2 cx_p 21.862}
-    blocks::read_file $path
-} -result "vref             1.2\ncx_p             21.862\n"
-
-test params-not-number {a value that is not a number fails} -body {
-    blocks::write_params [makeFile {} blocks_bad.params] {vref 1.2 delay_ns {}}
-} -returnCodes error -match glob -result {parameter delay_ns is not a number*}
-
 cleanupTests

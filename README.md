@@ -48,6 +48,14 @@ array.
 | logic_bench, logic_reset | 0 | none | | logic bench | not built |
 | flow_violations, flow_setup, flow_hold, logic_power | see limits file | none | | stock flow | not built |
 
+The model rows and the model's agreement are newer than that CI run. They
+were run with `signoff sim` on single corners, and `doc/block_runs.md` lists
+their figures, the block runs that feed the model and the per-sample DNL of
+the trim bench. The model holds sndr (47.9 dB at ff_hot, the lowest), dnl
+(0.108 LSB at ff_hot, the highest) and missing_codes (none) at all five
+corners, and the stretch row sndr_48 misses at ff_hot. The adc bench agreed
+with the model on all 16 held inputs at tt, where alone it was run.
+
 The adc bench also prints how many of the 16 held inputs leave their ideal
 code, which no row limits. It reads none at tt, ss_cold and ss_hot, one at
 ff_cold and four at ff_hot, all near the middle of a 16-code interval and all
@@ -155,9 +163,10 @@ budget left on this machine.
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| `adc` | 5 corners, 4 ngspice runs of 5 conversions each | 16 to 21 min a corner |
+| `adc` | 5 corners, 4 ngspice runs of 5 conversions each, then the block runs and the model | 16 to 21 min a corner, and about 0.4 min more for the block runs and the model (21.8 min in all at tt) |
+| `model` | 5 corners, block runs with the trim search, then the model | 0.6 to 0.8 min a corner |
 | `adc120` | tt | 15 min |
-| `trim` | ss_cold, 30 samples at -40 and 85 C | 19 min |
+| `trim` | ss_cold, 30 samples at -40 and 85 C | 19 min, and about 29 min with the per-sample DNL (27 to 32 s a run) |
 | `phase` | 5 corners, and 5 more for `fault_circuit` | 0.8 min a corner |
 | `sampler` | 5 corners | 0.8 min a corner |
 | `comparator` | 5 corners | 0.3 min a corner |
@@ -213,7 +222,7 @@ that registers b8.
 | `rtl/` | `sar8_control` and its d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl command benches |
 | `layout/` | Magic Tcl scripts of the drawn split array, its lane calibration and its picture |
-| `scripts/` | Measurement code, the fine-phase table search and the crossing table |
+| `scripts/` | Measurement code, block runs of the model, the fine-phase table search and the crossing table |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `tests/` | Tests of the measurement code and the logic |
 | `doc/` | Plan review, recorded design attempts, crossing table, design-failure notes and the layout picture |

@@ -23,31 +23,33 @@ The noise is an estimate. The second comparator has its clock held high and both
 
 ## 2 Model bench
 
-The `model` bench (`benches/model.tcl`) runs the block runs with the comparator trimmed by the trim procedure, writes the parameter file, and runs the model for the SNDR of a -1 dBFS tone near 3.9 MHz (noise on, seed 1), the code edges without noise, and the edges again with the offset at +4 mV and -4 mV, the trim row's limit. The figures of `signoff sim signoff/sar8.toml model` at each corner on commit 0fabedb are listed in the following table. Every figure comes from the model with parameters from the extracted array and the schematic comparator, sampler and phase generator.
+The `model` bench (`benches/model.tcl`) runs the block runs with the comparator trimmed by the trim procedure, writes the parameter file, and runs the model for the SNDR of a -1 dBFS tone near 3.9 MHz (noise on, seed 1), the code edges without noise, and the edges again with the offset at +4 mV and -4 mV, the trim row's limit. The figures of `signoff sim signoff/sar8.toml model` at each corner on commit 5059408 are listed in the following table. Every figure comes from the model with parameters from the extracted array and the schematic comparator, sampler and phase generator. The CPU time is that of the whole `signoff sim` run.
 
 | Corner | sndr_db | dnl_lsb | inl_lsb | missing_codes | DNL at +4 / -4 mV | noise_uv | delay_ns | clock_delay_ns | CPU time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 48.31 | 0.077 | 0.097 | 0 | 0.462 / 0.462 | 250 | 1.40 | 0.047 | 43 s |
-| ss_cold | 48.51 | 0.068 | 0.087 | 0 | 0.406 / 0.406 | 166 | 1.79 | 0.078 | 41 s |
-| ss_hot | 48.29 | 0.073 | 0.095 | 0 | 0.411 / 0.411 | 267 | 2.31 | 0.064 | 39 s |
-| ff_cold | 48.25 | 0.083 | 0.098 | 0 | 0.522 / 0.522 | 214 | 0.77 | 0.037 | 52 s |
-| ff_hot | 47.89 | 0.108 | 0.144 | 0 | 0.519 / 0.519 | 326 | 1.18 | 0.036 | 39 s |
+| tt | 48.31 | 0.077 | 0.097 | 0 | 0.462 / 0.462 | 251 | 1.40 | 0.047 | 38 s |
+| ss_cold | 48.51 | 0.068 | 0.087 | 0 | 0.406 / 0.406 | 167 | 1.79 | 0.078 | 37 s |
+| ss_hot | 48.29 | 0.073 | 0.095 | 0 | 0.411 / 0.411 | 268 | 2.31 | 0.064 | 36 s |
+| ff_cold | 48.24 | 0.083 | 0.098 | 0 | 0.522 / 0.522 | 215 | 0.77 | 0.037 | 46 s |
+| ff_hot | 47.89 | 0.108 | 0.144 | 0 | 0.519 / 0.519 | 326 | 1.18 | 0.036 | 36 s |
 
 The sndr, dnl and missing_codes rows hold at every corner. The stretch row sndr_48 misses at ff_hot by 0.11 dB. With the offset at the trim row's limit the DNL exceeds 0.5 LSB at both fast corners, and no code is missing. The nominal comparator trims to code 16 at every corner, with 0.016 mV left. The block runs alone take about 35 s of CPU time a corner with the trim search, and about 21 s with a fixed code.
 
 The sampler's lag at tt rises from 0.556 ns at 0 V to 0.807 ns at 1.05 V (0.251 ns of spread). The sampler bench's step time constants on the schematic read 0.663 ns at most and 0.219 ns of spread at tt. The block run sees the extracted bottom plates and the path through the section switches to the buses, which that bench does not hold.
 
+The adc bench ran once, at tt on commit 391f7d7, and took 21.8 min of CPU time (353 s of wall time). Its 16 held inputs all converted to their ideal codes, the model converted them alike with the block runs at trim code 16, and model_agree_lsb read 0. The other corners were not run. With the parameters of the `model` bench, which trim to the same code 16, the model converts all 16 inputs to their ideal codes at every corner, and the CI run of commit f29064f read transistor codes at most one code off, so the agreement is expected within 1 LSB there.
+
 ## 3 Buses
 
-The bus capacitances at each corner are listed in the following table, in fF, from the same runs.
+The bus capacitances at each corner are listed in the following table, in fF, from the same runs. The shortfall is that of bound bus X of side P.
 
-| Corner | cx_p | cy_p | crep_p | cx_n | cy_n | crep_n | Fine total, P | Shortfall of bound X, P |
+| Corner | cx_p | cy_p | crep_p | cx_n | cy_n | crep_n | Fine total, P | Shortfall |
 |---|---|---|---|---|---|---|---|---|
 | tt | 21.86 | 18.38 | 8.32 | 22.42 | 17.13 | 8.30 | 40.90 | 141.8 |
-| ss_cold | 22.78 | 19.07 | 8.43 | | | | | |
-| ss_hot | 22.88 | 19.36 | 8.65 | | | | | |
-| ff_cold | 20.80 | 17.37 | 7.97 | | | | | |
-| ff_hot | 20.19 | 17.60 | 9.07 | | | | | |
+| ss_cold | 22.78 | 19.07 | 8.43 | 23.34 | 17.82 | 8.42 | 42.07 | 147.6 |
+| ss_hot | 22.88 | 19.36 | 8.65 | 23.44 | 18.11 | 8.64 | 42.95 | 139.9 |
+| ff_cold | 20.80 | 17.37 | 7.97 | 21.36 | 16.12 | 7.96 | 38.69 | 144.4 |
+| ff_hot | 20.19 | 17.60 | 9.07 | 20.74 | 16.34 | 9.05 | 39.77 | 122.7 |
 
 The model shares charge over cx, cy, crep and the fine weights, so its coarse-phase top node is larger than the array's by about the shortfall of both buses, and its coarse attenuation smaller. That makes the model's coarse steps more sensitive to comparator offset and noise than the circuit.
 
@@ -57,4 +59,4 @@ The trim bench runs, after trimming each sample, the model's code-edge search wi
 
 The kit on this machine sets sw_mm_cmim to 4.7e-3, which gives a relative sigma of 0.47 % / sqrt(W L), or 0.166 % for a 2.68 um unit with the kit's 0.15 um edge growth. The drawn weights of the two samples run moved by 0.07 % to 0.18 % from the nominal ones. The random term of DNL is therefore about six times smaller than the 1.04 % per unit that the plan's review took.
 
-A run of `signoff sim signoff/sar8.toml trim --corner ss_cold --samples 2 --at temp=-40` took 64 s of CPU time, 32 s a sample, against 22 s a sample for the trim alone. It read sample_dnl_lsb 0.068 and 0.140, sample_dnl_mim_lsb 0.085 and 0.142, no missing code, and both samples passing. The 30-sample runs at -40 and 85 C were not made.
+Two runs of `signoff sim signoff/sar8.toml trim --corner ss_cold --samples 2` were made. At -40 C (on the files of commit 391f7d7) the run took 64 s of CPU time, 32 s a sample, against 22 s a sample for the trim alone, and read sample_dnl_lsb 0.068 and 0.140 and sample_dnl_mim_lsb 0.085 and 0.142. At 85 C (on commit a9596c6) it took 53 s and read 0.081 and 0.151, and 0.101 and 0.153 with the draws. No code was missing and both samples passed at both temperatures. The 30-sample runs were not made.
