@@ -162,11 +162,17 @@ module sar8_control (
     logic [1:7]  bits;
     logic [1:7]  known;
     logic        primed;
-    logic [55:0] word_if_one;
-    logic [55:0] word_if_zero;
     logic [55:0] word;
+    logic [55:0] word_change;
 
-    assign cycle_next = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
+    // Both candidate words are kept as nets, so that the late decision meets
+    // a single mux in front of the word register.
+    (* keep *) logic [55:0] word_if_one;
+    (* keep *) logic [55:0] word_if_zero;
+
+    assign cycle_next   = (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
+    assign word_if_one  = next_word(cycle_next, word, known, 1'b1);
+    assign word_if_zero = next_word(cycle_next, word, known, 1'b0);
 
     // Decision bits including the one registered at the last edge
     always_comb begin
@@ -183,26 +189,25 @@ module sar8_control (
         endcase
     end
 
-    // The decision enters one flip-flop only. Every output that follows it is
-    // a mux between two words registered at the same edge, so a late flip
-    // gives the same value to the code and to the array.
+    // Every output leaves a register, so the clock-to-output window holds
+    // one register delay. The decision selects the next word through one
+    // mux; a decision late enough to split that register would also miss
+    // the setup time that the flow holds with the comparator at 9 ns.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cycle        <= 4'd0;
-            decision_q   <= 1'b0;
-            bits         <= '0;
-            primed       <= 1'b0;
-            word_if_one  <= RESET_WORD;
-            word_if_zero <= RESET_WORD;
-            code         <= 8'h00;
-            valid        <= 1'b0;
+            cycle       <= 4'd0;
+            decision_q  <= 1'b0;
+            bits        <= '0;
+            primed      <= 1'b0;
+            word_change <= '0;
+            code        <= 8'h00;
+            valid       <= 1'b0;
         end else begin
-            cycle        <= cycle_next;
-            decision_q   <= decision;
-            bits         <= known;
-            word_if_one  <= next_word(cycle_next, word, known, 1'b1);
-            word_if_zero <= next_word(cycle_next, word, known, 1'b0);
-            valid        <= primed && cycle == 4'd0;
+            cycle       <= cycle_next;
+            decision_q  <= decision;
+            bits        <= known;
+            word_change <= (decision ? word_if_one : word_if_zero) ^ RESET_WORD;
+            valid       <= primed && cycle == 4'd0;
 
             if (primed && cycle == 4'd0)
                 code <= {known, decision_q};
@@ -216,7 +221,10 @@ module sar8_control (
     // Outputs
     // ------------------------------------------------------------------------
 
-    assign word = decision_q ? word_if_one : word_if_zero;
+    // The register holds each bit against its reset value, so that every bit
+    // resets to zero. The kit's set flip-flops are 0.4 ns slower to the
+    // output at the slow corner.
+    assign word = word_change ^ RESET_WORD;
 
     assign {samp, vcm_on, short_on, equalize, s_on, rep_on, drv_en, comp_en} = word[55:48];
     assign sec = word[47:32];
