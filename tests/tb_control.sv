@@ -1,23 +1,16 @@
 // ============================================================================
-// tb_control.sv  sar8_control against a charge model of the array
+// tb_control.sv  sar8_control against the real-number model
 // ============================================================================
 
 `timescale 1ns/1ps
 
 module tb_control;
 
-    localparam real PERIOD    = 10.4;
-    localparam real VREF      = 1.2;
-    localparam real VCM       = 0.5;
-    localparam real VIN_CM    = 0.6;
-    localparam real LSB       = 2.0 * VREF / 256.0;
-    localparam real UNIT      = 16.0e-15;
-    localparam real BUS       = 16.0e-15;
-    localparam int  NODES     = 36;
-    localparam int  SIDE      = 18;
-    localparam int  X         = 16;
-    localparam int  Y         = 17;
-    localparam int  MAX_EDGES = 40;
+    localparam real PERIOD  = 10.4;
+    localparam real VREF    = 1.2;
+    localparam real VIN_CM  = 0.6;
+    localparam real LSB     = 2.0 * VREF / 256.0;
+    localparam int  RANDOM  = 200;
 
     // ------------------------------------------------------------------------
     // Device under test
@@ -64,21 +57,35 @@ module tb_control;
     endtask
 
     // ------------------------------------------------------------------------
-    // Charge model of both sides
+    // Model of the analog core
     // ------------------------------------------------------------------------
 
-    // Node side*18 + s is the top plate of section s (0 to 7 SCA1, 8 to 15
-    // SCA2); nodes 16 and 17 are the buses X and Y with their own load.
-    real volt   [0:NODES-1];
-    real bottom [0:NODES-1];
-    real target [0:NODES-1];
-    real cap    [0:NODES-1];
-    int  label  [0:NODES-1];
-    int  edge_a [0:MAX_EDGES-1];
-    int  edge_b [0:MAX_EDGES-1];
-    int  edges;
-    real vin_p;
-    real vin_n;
+    // The model reads its parameters from +params and runs with +noise=0
+    logic model_decision;
+    real  vin_p   = VIN_CM;
+    real  vin_n   = VIN_CM;
+    real  slope_p = 0.0;
+    real  slope_n = 0.0;
+
+    sar8_model model (
+        .clk      (clk),
+        .samp     (samp),
+        .vcm_on   (vcm_on),
+        .short_on (short_on),
+        .equalize (equalize),
+        .s_on     (s_on),
+        .rep_on   (rep_on),
+        .drv_en   (drv_en),
+        .comp_en  (comp_en),
+        .sec      (sec),
+        .dp       (dp),
+        .dn       (dn),
+        .vin_p    (vin_p),
+        .vin_n    (vin_n),
+        .slope_p  (slope_p),
+        .slope_n  (slope_n),
+        .decision (model_decision)
+    );
 
     function automatic int units(input int section);
         case (section % 8)
@@ -87,142 +94,6 @@ module tb_control;
             default: units = 1;
         endcase
     endfunction
-
-    task automatic model_reset();
-        for (int side = 0; side < 2; side++) begin
-            for (int n = 0; n < SIDE; n++) begin
-                cap[side * SIDE + n]    = (n < 16) ? units(n) * UNIT : BUS;
-                volt[side * SIDE + n]   = VCM;
-                bottom[side * SIDE + n] = (side == 0) ? vin_p : vin_n;
-            end
-        end
-    endtask
-
-    // Groups of nodes joined by the switches of a word
-    task automatic join_groups(input logic [55:0] w);
-        logic [15:0] sections;
-        logic        joined;
-        logic        shorted;
-        int          low;
-        bit          changed;
-
-        sections = w[47:32];
-        joined   = w[51];
-        shorted  = w[53] | w[52];
-        edges    = 0;
-        for (int side = 0; side < 2; side++) begin
-            for (int s = 0; s < 16; s++) begin
-                if (sections[s]) begin
-                    edge_a[edges] = side * SIDE + s;
-                    edge_b[edges] = side * SIDE + ((s < 8) ? X : Y);
-                    edges++;
-                end
-            end
-            if (joined) begin
-                edge_a[edges] = side * SIDE + X;
-                edge_b[edges] = side * SIDE + Y;
-                edges++;
-            end
-        end
-        if (shorted) begin
-            edge_a[edges] = X;  edge_b[edges] = SIDE + X;  edges++;
-            edge_a[edges] = Y;  edge_b[edges] = SIDE + Y;  edges++;
-        end
-
-        for (int n = 0; n < NODES; n++)
-            label[n] = n;
-        changed = 1;
-        for (int pass = 0; pass < NODES && changed; pass++) begin
-            changed = 0;
-            for (int e = 0; e < edges; e++) begin
-                low = (label[edge_a[e]] < label[edge_b[e]]) ? label[edge_a[e]] : label[edge_b[e]];
-                if (label[edge_a[e]] != low || label[edge_b[e]] != low)
-                    changed = 1;
-                label[edge_a[e]] = low;
-                label[edge_b[e]] = low;
-            end
-        end
-    endtask
-
-    // Capacitance-weighted average over each group; groups on a bus held by
-    // the vcm switch go to vcm instead.
-    task automatic share(input bit held);
-        real sum_charge;
-        real sum_cap;
-        bit  on_bus;
-
-        for (int root = 0; root < NODES; root++) begin
-            if (label[root] != root)
-                continue;
-            sum_charge = 0.0;
-            sum_cap    = 0.0;
-            on_bus     = 0;
-            for (int n = 0; n < NODES; n++) begin
-                if (label[n] == root) begin
-                    sum_charge += cap[n] * volt[n];
-                    sum_cap    += cap[n];
-                    if (n % SIDE >= 16)
-                        on_bus = 1;
-                end
-            end
-            if (sum_cap > 0.0) begin
-                for (int n = 0; n < NODES; n++)
-                    if (label[n] == root)
-                        volt[n] = (held && on_bus) ? VCM : sum_charge / sum_cap;
-            end
-        end
-    endtask
-
-    // Switches that open do so first, then the bottom plates move, then the
-    // switches that close share charge.
-    task automatic model_step(input logic [55:0] previous, input logic [55:0] present);
-        logic [55:0] kept;
-        real         shift;
-        real         sum_cap;
-
-        kept = previous & present;
-        join_groups(kept);
-
-        for (int side = 0; side < 2; side++) begin
-            for (int s = 0; s < 16; s++) begin
-                int n;
-                n = side * SIDE + s;
-                if (present[55])
-                    target[n] = (side == 0) ? vin_p : vin_n;
-                else if (present[49])
-                    target[n] = (side == 0 ? present[16 + s] : present[s]) ? VREF : 0.0;
-                else
-                    target[n] = bottom[n];
-            end
-            target[side * SIDE + X] = 0.0;
-            target[side * SIDE + Y] = 0.0;
-        end
-
-        for (int root = 0; root < NODES; root++) begin
-            if (label[root] != root)
-                continue;
-            shift   = 0.0;
-            sum_cap = 0.0;
-            for (int n = 0; n < NODES; n++) begin
-                if (label[n] == root) begin
-                    if (n % SIDE < 16)
-                        shift += cap[n] * (target[n] - bottom[n]);
-                    sum_cap += cap[n];
-                end
-            end
-            if (sum_cap > 0.0)
-                for (int n = 0; n < NODES; n++)
-                    if (label[n] == root)
-                        volt[n] += shift / sum_cap;
-        end
-        for (int n = 0; n < NODES; n++)
-            if (n % SIDE < 16)
-                bottom[n] = target[n];
-        share(kept[54]);
-
-        join_groups(present);
-        share(present[54]);
-    endtask
 
     // ------------------------------------------------------------------------
     // Expected control word
@@ -262,7 +133,7 @@ module tb_control;
     int          conversions;
     int          valid_seen;
     int          randomness = 1;
-    bit          unknown_decisions;
+    int          seed       = 11;
 
     function automatic int ideal_code(input real vin);
         real position;
@@ -352,11 +223,16 @@ module tb_control;
     real inputs [$];
 
     initial begin
-        real vin;
+        int position;
 
-        // Code centres, full scale and over-range
+        // Code centres, seeded random inputs at least 0.02 LSB from a code
+        // edge, full scale and over-range
         for (int c = 0; c < 256; c++)
             inputs.push_back((c + 0.5 - 128.0) * LSB);
+        for (int r = 0; r < RANDOM; r++) begin
+            position = $dist_uniform(seed, 0, 255);
+            inputs.push_back((position + $dist_uniform(seed, 2, 98) / 100.0 - 128.0) * LSB);
+        end
         inputs.push_back(VREF);
         inputs.push_back(-VREF);
         inputs.push_back(1.25);
@@ -370,7 +246,6 @@ module tb_control;
         input_now = inputs.pop_front();
         vin_p     = VIN_CM + input_now / 2.0;
         vin_n     = VIN_CM - input_now / 2.0;
-        model_reset();
         #(3.3 * PERIOD);
         check(!$isunknown(word) && !$isunknown(code) && !$isunknown(valid), "reset: unknown output");
         check(word === {8'b1110_1100, 16'hffff, 16'h5555, 16'h5555} && valid === 1'b0,
@@ -394,7 +269,6 @@ module tb_control;
         input_now = 9.5 * LSB;
         vin_p     = VIN_CM + input_now / 2.0;
         vin_n     = VIN_CM - input_now / 2.0;
-        model_reset();
         run_conversions(4);
 
         check(valid_seen == conversions - 2,
@@ -428,7 +302,6 @@ module tb_control;
                 vin_p      = VIN_CM + input_now / 2.0;
                 vin_n      = VIN_CM - input_now / 2.0;
             end
-            model_step(last_word, word);
             last_word = word;
             check_cycle();
 
@@ -441,11 +314,16 @@ module tb_control;
                                 ideal_code(input_done)));
             end
 
-            // Outputs stay put while the decision moves in the low half
+            // Outputs stay put while the decision moves in the low half. The
+            // model decides 2 ns after the falling edge; outside the
+            // comparator's cycles the logic must ignore an unknown or random
+            // decision.
             @(negedge clk);
-            #2;
+            #4;
             if (comp_en) begin
-                decision = (volt[SIDE + X] > volt[X]);
+                check(!$isunknown(model_decision), $sformatf("conversion %0d cycle %0d: no decision",
+                                                             conversions, cycle));
+                decision = model_decision;
                 case (cycle)
                     2, 3, 4, 5:  made[cycle - 1] = decision;
                     8, 9, 10, 11: made[cycle - 3] = decision;
@@ -457,7 +335,7 @@ module tb_control;
                 randomness = randomness * 1103515245 + 12345;
                 decision   = randomness[16];
             end
-            #(PERIOD / 2.0 - 2.5);
+            #(PERIOD / 2.0 - 4.5);
             check(word === last_word, $sformatf("conversion %0d cycle %0d: word moved within the cycle",
                                                 conversions, cycle));
         end

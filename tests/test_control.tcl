@@ -10,6 +10,8 @@ set rtl     [file join $root rtl sar8_control.sv]
 set cosim   [file join $root rtl sar8_cosim.sv]
 set table   [file join $root scripts fine_table.tcl]
 set bench   [file join $root tests tb_control.sv]
+set model   [file join $root model sar8_model.sv]
+set params  [file join $root tests cases model_ideal.params]
 set smoke   [file join $root tests cases cosim_smoke.sp]
 
 # ngspice lowers the case of the vvp path, so the scratch folder stays in /tmp
@@ -55,13 +57,13 @@ proc bench_summary {output} {
 }
 
 proc run_bench {name source} {
-    global bench scratch
+    global bench model params scratch
     set vvp [file join $scratch $name.vvp]
-    lassign [run iverilog -g2012 -o $vvp $bench $source] status output
+    lassign [run iverilog -g2012 -o $vvp $bench $source $model] status output
     if {$status} {
         error "compile failed:\n$output"
     }
-    lassign [run vvp -n $vvp] status output
+    lassign [run vvp -n $vvp +params=$params +noise=0] status output
     return [bench_summary $output]
 }
 
@@ -123,7 +125,7 @@ test bench-summary-garbled {a run without a summary line is an error} -body {
     bench_summary "31000 passed"
 } -returnCodes error -match glob -result {no summary line*}
 
-test bench-rtl {every code, the control word in every cycle and reset} -body {
+test bench-rtl {every code centre, random inputs, the control word in every cycle and reset} -body {
     lassign [run_bench rtl $rtl] passed failed
     list [expr {$passed > 30000}] $failed
 } -result {1 0}
@@ -135,6 +137,35 @@ test bench-fault {the bench fails on a wrong SCA1 selection} -body {
     write_file [file join $scratch faulty.sv] $faulty
     lassign [run_bench faulty [file join $scratch faulty.sv]] passed failed
     list $count [expr {$failed > 100}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Reset testbench
+# ----------------------------------------------------------------------------
+
+source [file join $root scripts logic_measure.tcl]
+
+proc run_reset {name source} {
+    global root scratch
+    set vvp [file join $scratch $name.vvp]
+    lassign [run iverilog -g2012 -o $vvp [file join $root tests tb_reset.sv] $source] status output
+    if {$status} {
+        error "compile failed:\n$output"
+    }
+    lassign [run vvp -n $vvp] status output
+    return [logic_measure::reset_unknowns $output]
+}
+
+test reset-rtl {no output is unknown once reset is asserted} -body {
+    run_reset reset_rtl $rtl
+} -result 0
+
+# The same testbench on a copy whose code register has no reset value
+test reset-fault {the reset testbench counts an output register left without reset} -body {
+    set text [read_file $rtl]
+    set count [regsub {\n\s*code\s*<= 8'h00;} $text "" faulty]
+    write_file [file join $scratch no_reset.sv] $faulty
+    list $count [expr {[run_reset reset_fault [file join $scratch no_reset.sv]] > 0}]
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
