@@ -50,9 +50,19 @@ proc run_deck {codes clock_hz cells} {
         incr index
     }
 
+    # The register delay is the control window's maximum at the slow process,
+    # its minimum at the fast one and their mean at typical.
+    switch -- $env(SIGNOFF_PROCESS) {
+        ss      {set delay control_delay_max_ns}
+        ff      {set delay control_delay_min_ns}
+        tt      {set delay {(control_delay_min_ns+control_delay_max_ns)/2}}
+        default {error "no control delay for process $env(SIGNOFF_PROCESS)"}
+    }
+
     # ngspice lowers the case of a sim_args path, so the logic is linked here
     lappend lines \
-        ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim.vvp\"\] delay=1.8n" \
+        ".include \"[file join $root benches control_window.inc]\"" \
+        ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim.vvp\"\] delay={$delay*1e-9}" \
         ".include \"[file join $root benches adc_core.inc]\"" \
         ".end"
     return [join $lines \n]

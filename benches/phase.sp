@@ -14,31 +14,39 @@ vinput    mid       0 0.6
 * ----------------------------------------------------------------------------
 * Control word and clock through kit buffers, 100 ps edges
 * ----------------------------------------------------------------------------
+* Every control bit may leave the logic anywhere inside the clock-to-output
+* window, so the bit that must act first is held back by the window's width.
+* The first conversion delays drv_en in cycle 0 and the vcm switch and the
+* short in cycle 2; the second, from 95.6 ns, delays the sections, the
+* replica and samp instead, for the gaps that follow them.
+.include benches/control_window.inc
+.param skew = {(control_delay_max_ns - control_delay_min_ns)*1e-9}
+.csparam phase_skew = {skew}
 vclk clk_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 5.1n 10.4n)
-vsamp samp_source 0 pwl(0n 0 2n 0 2.1n {vdd} 22.8n {vdd} 22.9n 0)
-vvcm_on vcm_on_source 0 pwl(0n 0 2n 0 2.1n {vdd} 22.8n {vdd} 22.9n 0)
-vshort_on short_on_source 0 pwl(0n 0 2n 0 2.1n {vdd} 22.8n {vdd} 22.9n 0)
+vsamp samp_source 0 pwl(0n 0 2n 0 2.1n {vdd} 22.8n {vdd} 22.9n 0 95.6n 0 95.7n {vdd} {116.4e-9+skew} {vdd} {116.5e-9+skew} 0)
+vvcm_on vcm_on_source 0 pwl(0n 0 2n 0 2.1n {vdd} {22.8e-9+skew} {vdd} {22.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd} {116.4e-9+skew} {vdd} {116.5e-9+skew} 0)
+vshort_on short_on_source 0 pwl(0n 0 2n 0 2.1n {vdd} {22.8e-9+skew} {vdd} {22.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd} {116.4e-9+skew} {vdd} {116.5e-9+skew} 0)
 vequalize equalize_source 0 pwl(0n 0 74.8n 0 74.9n {vdd} 85.2n {vdd} 85.3n 0)
-vs_on s_on_source 0 pwl(0n {vdd} 64.4n {vdd} 64.5n 0 74.8n 0 74.9n {vdd})
-vrep_on rep_on_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0)
-vdrv_en drv_en_source 0 pwl(0n {vdd} 2n {vdd} 2.1n 0 22.8n 0 22.9n {vdd})
-vcomp_en comp_en_source 0 pwl(0n {vdd} 2n {vdd} 2.1n 0 22.8n 0 22.9n {vdd} 64.4n {vdd} 64.5n 0 85.2n 0 85.3n {vdd})
-vsec0 sec0_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec1 sec1_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec2 sec2_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec3 sec3_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec4 sec4_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec5 sec5_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec6 sec6_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec7 sec7_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec8 sec8_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec9 sec9_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec10 sec10_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec11 sec11_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec12 sec12_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec13 sec13_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec14 sec14_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
-vsec15 sec15_source 0 pwl(0n 0 2n 0 2.1n {vdd} 74.8n {vdd} 74.9n 0 85.2n 0 85.3n {vdd})
+vs_on s_on_source 0 pwl(0n {vdd} {64.4e-9+skew} {vdd} {64.5e-9+skew} 0 74.8n 0 74.9n {vdd})
+vrep_on rep_on_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vdrv_en drv_en_source 0 pwl(0n {vdd} {2e-9+skew} {vdd} {2.1e-9+skew} 0 22.8n 0 22.9n {vdd} {95.6e-9+skew} {vdd} {95.7e-9+skew} 0 116.4n 0 116.5n {vdd})
+vcomp_en comp_en_source 0 pwl(0n {vdd} 2n {vdd} 2.1n 0 22.8n 0 22.9n {vdd} 64.4n {vdd} 64.5n 0 85.2n 0 85.3n {vdd} 95.6n {vdd} 95.7n 0 116.4n 0 116.5n {vdd})
+vsec0 sec0_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec1 sec1_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec2 sec2_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec3 sec3_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec4 sec4_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec5 sec5_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec6 sec6_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec7 sec7_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec8 sec8_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec9 sec9_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec10 sec10_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec11 sec11_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec12 sec12_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec13 sec13_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec14 sec14_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
+vsec15 sec15_source 0 pwl(0n 0 2n 0 2.1n {vdd} {74.8e-9+skew} {vdd} {74.9e-9+skew} 0 {95.6e-9+skew} 0 {95.7e-9+skew} {vdd})
 vdp0 dp0_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
 vdp1 dp1_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
 vdp2 dp2_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
@@ -380,7 +388,7 @@ ccomp_clk comp_clk 0 30f
 .control
 set num_threads=1
 save i(vphase) v(comp_clk) v(dnb0) v(dnb7) v(dpb0) v(dpb7) v(en) v(en_b) v(rep_g) v(rep_gb) v(s_g) v(s_gb) v(samp_g) v(samp_gb) v(sec_g0) v(sec_g7) v(sec_gb0) v(sec_gb7) v(short_g) v(vcm_g) v(vdd)
-tran 20p 98.6n
+tran 20p 121n
 .endc
 
 .include benches/phase_measure.inc

@@ -89,6 +89,35 @@ let equalize_on = -1
 meas tran equalize_on when v(short_g)=$&half rise=1 from=74.8n to=78.8n
 let equalize_off = -1
 meas tran equalize_off when v(short_g)=$&half fall=1 from=80n to=84n
+* second conversion, the sections, replica and samp held back
+let samp_on2 = -1
+meas tran samp_on2 when v(samp_g)=$&half rise=1 from=95.6n to=99.6n
+let samp_b_on2 = -1
+meas tran samp_b_on2 when v(samp_gb)=$&half fall=1 from=95.6n to=99.6n
+let sec0_on2 = -1
+meas tran sec0_on2 when v(sec_g0)=$&half rise=1 from=95.6n to=99.6n
+let sec0_b_on2 = -1
+meas tran sec0_b_on2 when v(sec_gb0)=$&half fall=1 from=95.6n to=99.6n
+let sec7_on2 = -1
+meas tran sec7_on2 when v(sec_g7)=$&half rise=1 from=95.6n to=99.6n
+let sec7_b_on2 = -1
+meas tran sec7_b_on2 when v(sec_gb7)=$&half fall=1 from=95.6n to=99.6n
+let short_on2 = -1
+meas tran short_on2 when v(short_g)=$&half rise=1 from=95.6n to=99.6n
+let vcm_on2 = -1
+meas tran vcm_on2 when v(vcm_g)=$&half rise=1 from=95.6n to=99.6n
+let rep_on2 = -1
+meas tran rep_on2 when v(rep_g)=$&half rise=1 from=95.6n to=99.6n
+let rep_b_on2 = -1
+meas tran rep_b_on2 when v(rep_gb)=$&half fall=1 from=95.6n to=99.6n
+let samp_off2 = -1
+meas tran samp_off2 when v(samp_g)=$&half fall=1 from=116.4n to=120.4n
+let samp_b_off2 = -1
+meas tran samp_b_off2 when v(samp_gb)=$&half rise=1 from=116.4n to=120.4n
+let en_on2 = -1
+meas tran en_on2 when v(en)=$&half rise=1 from=116.4n to=120.4n
+let en_b_on2 = -1
+meas tran en_b_on2 when v(en_b)=$&half fall=1 from=116.4n to=120.4n
 let missing = 0
 if en_off < 0
   let missing = missing + 1
@@ -213,6 +242,48 @@ end
 if equalize_off < 0
   let missing = missing + 1
 end
+if samp_on2 < 0
+  let missing = missing + 1
+end
+if samp_b_on2 < 0
+  let missing = missing + 1
+end
+if sec0_on2 < 0
+  let missing = missing + 1
+end
+if sec0_b_on2 < 0
+  let missing = missing + 1
+end
+if sec7_on2 < 0
+  let missing = missing + 1
+end
+if sec7_b_on2 < 0
+  let missing = missing + 1
+end
+if short_on2 < 0
+  let missing = missing + 1
+end
+if vcm_on2 < 0
+  let missing = missing + 1
+end
+if rep_on2 < 0
+  let missing = missing + 1
+end
+if rep_b_on2 < 0
+  let missing = missing + 1
+end
+if samp_off2 < 0
+  let missing = missing + 1
+end
+if samp_b_off2 < 0
+  let missing = missing + 1
+end
+if en_on2 < 0
+  let missing = missing + 1
+end
+if en_b_on2 < 0
+  let missing = missing + 1
+end
 
 * ----------------------------------------------------------------------------
 * Non-overlap intervals
@@ -227,12 +298,12 @@ let last[1] = short_off
 let last = maximum(last)
 let gap_vcm_samp = first - last
 let first = vector(2)
-let first[0] = en_on
-let first[1] = en_b_on
+let first[0] = en_on2
+let first[1] = en_b_on2
 let first = minimum(first)
 let last = vector(2)
-let last[0] = samp_off
-let last[1] = samp_b_off
+let last[0] = samp_off2
+let last[1] = samp_b_off2
 let last = maximum(last)
 let gap_samp_en = first - last
 let first = vector(8)
@@ -251,18 +322,18 @@ let last[1] = en_b_off
 let last = maximum(last)
 let gap_en_sec = first - last
 let first = vector(2)
-let first[0] = samp_on
-let first[1] = samp_b_on
+let first[0] = samp_on2
+let first[1] = samp_b_on2
 let first = minimum(first)
 let last = vector(8)
-let last[0] = sec0_on
-let last[1] = sec0_b_on
-let last[2] = sec7_on
-let last[3] = sec7_b_on
-let last[4] = short_on
-let last[5] = vcm_on
-let last[6] = rep_on
-let last[7] = rep_b_on
+let last[0] = sec0_on2
+let last[1] = sec0_b_on2
+let last[2] = sec7_on2
+let last[3] = sec7_b_on2
+let last[4] = short_on2
+let last[5] = vcm_on2
+let last[6] = rep_on2
+let last[7] = rep_b_on2
 let last = maximum(last)
 let gap_sec_samp = first - last
 let first = vector(3)
@@ -289,23 +360,25 @@ let last[4] = rep_off
 let last[5] = rep_b_off
 let last = maximum(last)
 let gap_sec_s = first - last
-let cycle2_nonoverlap = gap_vcm_samp + gap_samp_en
+* phase_gen's own two non-overlaps of cycle 2, without the skew that each
+* of the two gaps above carries
+let cycle2_nonoverlap = gap_vcm_samp + gap_samp_en + 2*phase_skew
 let equalize_margin = 85.25e-9 - equalize_off
 
 * ----------------------------------------------------------------------------
 * Delays from the buffer inputs
 * ----------------------------------------------------------------------------
 let gate_delay = vector(12)
-let gate_delay[0] = en_off - 2.05e-9
-let gate_delay[1] = en_b_off - 2.05e-9
-let gate_delay[2] = vcm_off - 22.85e-9
-let gate_delay[3] = short_off - 22.85e-9
-let gate_delay[4] = s_off - 64.45e-9
-let gate_delay[5] = s_b_off - 64.45e-9
-let gate_delay[6] = sec0_off - 74.85e-9
-let gate_delay[7] = sec0_b_off - 74.85e-9
-let gate_delay[8] = rep_off - 74.85e-9
-let gate_delay[9] = rep_b_off - 74.85e-9
+let gate_delay[0] = en_off - 2.05e-9 - phase_skew
+let gate_delay[1] = en_b_off - 2.05e-9 - phase_skew
+let gate_delay[2] = vcm_off - 22.85e-9 - phase_skew
+let gate_delay[3] = short_off - 22.85e-9 - phase_skew
+let gate_delay[4] = s_off - 64.45e-9 - phase_skew
+let gate_delay[5] = s_b_off - 64.45e-9 - phase_skew
+let gate_delay[6] = sec0_off - 74.85e-9 - phase_skew
+let gate_delay[7] = sec0_b_off - 74.85e-9 - phase_skew
+let gate_delay[8] = rep_off - 74.85e-9 - phase_skew
+let gate_delay[9] = rep_b_off - 74.85e-9 - phase_skew
 let gate_delay[10] = comp_clk_off - 33.25e-9
 let gate_delay[11] = comp_clk_on - 28.05e-9
 let gate_delay = maximum(gate_delay)

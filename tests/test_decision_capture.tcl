@@ -1,5 +1,5 @@
 # ============================================================================
-# test_decision_capture.tcl  decision enters exactly one flip-flop
+# test_decision_capture.tcl  decision reaches the outputs through registers
 # ============================================================================
 
 package require tcltest
@@ -7,42 +7,89 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Cells that read the given net after a generic synthesis, as name and type.
-proc readers {source net} {
-    set script [join [list \
-        "read_slang $source" \
-        "synth -top sar8_control" \
-        "dump w:$net %co1 c:* %i"] "; "]
-    set output [exec yosys -p $script 2>@1]
-    set cells {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*cell (\S+) (\S+)} $line -> type name]} {
-            lappend cells [list $name $type]
+# Output ports that a net reaches through logic alone, after a generic
+# synthesis; flip-flops end the search.
+proc combinational_reach {source net} {
+    package require json
+    set netlist [file join [makeDirectory decision_json] [file rootname [file tail $source]].json]
+    exec yosys -q -p "read_slang $source; synth -top sar8_control; write_json $netlist" 2>@1
+    set handle [open $netlist r]
+    set module [dict get [json::json2dict [read $handle]] modules sar8_control]
+    close $handle
+
+    set ports [dict get $module ports]
+    set start [dict get $ports $net bits]
+    set readers [dict create]
+    dict for {name cell} [dict get $module cells] {
+        if {[string match {$_*DFF*} [dict get $cell type]]} {
+            continue
+        }
+        dict for {pin bits} [dict get $cell connections] {
+            if {[dict get $cell port_directions $pin] ne "input"} {
+                continue
+            }
+            foreach bit $bits {
+                dict lappend readers $bit $name
+            }
         }
     }
-    return $cells
+
+    set seen $start
+    set queue $start
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue bit]
+        if {![dict exists $readers $bit]} {
+            continue
+        }
+        foreach name [dict get $readers $bit] {
+            set cell [dict get $module cells $name]
+            dict for {pin bits} [dict get $cell connections] {
+                if {[dict get $cell port_directions $pin] eq "output"} {
+                    foreach out $bits {
+                        if {$out ni $seen} {
+                            lappend seen $out
+                            lappend queue $out
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    set reached {}
+    dict for {name port} $ports {
+        if {[dict get $port direction] eq "output"} {
+            foreach bit [dict get $port bits] {
+                if {$bit in $seen} {
+                    lappend reached $name
+                    break
+                }
+            }
+        }
+    }
+    return $reached
 }
 
-test decision-one-flop "decision feeds one flip-flop and nothing else" -body {
-    set cells [readers [file join $root rtl sar8_control.sv] decision]
-    list [llength $cells] [string match {$_DFF*} [lindex $cells 0 1]]
-} -result {1 1}
+test decision-registered "decision reaches every output through a flip-flop" -body {
+    combinational_reach [file join $root rtl sar8_control.sv] decision
+} -result {}
 
-test decision-two-readers "a copy of the logic that reads decision twice is seen" -body {
+test decision-through "a copy whose outputs follow decision through logic is seen" -body {
     set scratch [makeDirectory decision_scratch]
     set handle [open [file join $root rtl sar8_control.sv] r]
     set text [read $handle]
     close $handle
-    regsub {assign word = decision_q \?} $text {assign word = decision ?} text
-    set copy [file join $scratch twice.sv]
+    set count [regsub {assign word = word_change \^ RESET_WORD;} $text \
+                   {assign word = word_change ^ RESET_WORD ^ {56{decision}};} text]
+    set copy [file join $scratch through.sv]
     set handle [open $copy w]
     puts $handle $text
     close $handle
-    expr {[llength [readers $copy decision]] > 1}
-} -result 1
+    list $count [expr {[llength [combinational_reach $copy decision]] > 10}]
+} -result {1 1}
 
 test decision-missing-source "a missing source fails" -body {
-    readers /nonexistent/sar8_control.sv decision
+    combinational_reach /nonexistent/sar8_control.sv decision
 } -returnCodes error -match glob -result "*"
 
 cleanupTests

@@ -13,13 +13,13 @@
 .param t_sec0_b_off=75.02 t_sec7_off=75.04 t_sec7_b_off=75.06 t_rep_off=75.08
 .param t_rep_b_off=75.20 t_s_on=75.80 t_s_b_on=75.75 t_equalize_on=75.70
 .param t_equalize_off=81.00
-.param glitch_early=0.15 glitch_late=0.35
+.param glitch_early=0.15 glitch_late=0.35 t_skew=0.3
 
 .include phase_gates.inc
 
 * samp pair
-vsamp_g    samp_g    0 pwl(0 0  {t_samp_on*1n - 50p} 0  {t_samp_on*1n + 50p} 1.8  {t_samp_off*1n - 50p} 1.8  {t_samp_off*1n + 50p} 0)
-vsamp_gb   samp_gb   0 pwl(0 1.8  {t_samp_b_on*1n - 50p} 1.8  {t_samp_b_on*1n + 50p} 0  {t_samp_b_off*1n - 50p} 0  {t_samp_b_off*1n + 50p} 1.8)
+vsamp_g    samp_g    0 pwl(0 0  {t_samp_on*1n - 50p} 0  {t_samp_on*1n + 50p} 1.8  {t_samp_off*1n - 50p} 1.8  {t_samp_off*1n + 50p} 0  {(t_samp_on+93.6)*1n - 50p} 0  {(t_samp_on+93.6)*1n + 50p} 1.8  {(t_samp_off+93.6)*1n - 50p} 1.8  {(t_samp_off+93.6)*1n + 50p} 0)
+vsamp_gb   samp_gb   0 pwl(0 1.8  {t_samp_b_on*1n - 50p} 1.8  {t_samp_b_on*1n + 50p} 0  {t_samp_b_off*1n - 50p} 0  {t_samp_b_off*1n + 50p} 1.8  {(t_samp_b_on+93.6)*1n - 50p} 1.8  {(t_samp_b_on+93.6)*1n + 50p} 0  {(t_samp_b_off+93.6)*1n - 50p} 0  {(t_samp_b_off+93.6)*1n + 50p} 1.8)
 
 * supply load
 vphase     vdd_phase 0 1.8
@@ -28,7 +28,7 @@ rphase     vdd_phase 0 18k
 .control
 set num_threads=1
 save i(vphase) v(comp_clk) v(dnb0) v(dnb7) v(dpb0) v(dpb7) v(en) v(en_b) v(rep_g) v(rep_gb) v(s_g) v(s_gb) v(samp_g) v(samp_gb) v(sec_g0) v(sec_g7) v(sec_gb0) v(sec_gb7) v(short_g) v(vcm_g) v(vdd)
-tran 20p 98.6n
+tran 20p 121n
 .endc
 
 .include ../../benches/phase_measure.inc

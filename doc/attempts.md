@@ -236,3 +236,16 @@ In attempt 2 both arrays cross with the same units over the same lengths, and th
 Attempt 3 removed the stub coupling, and with the sides alternating, the crossing lines of one side no longer lie next to each other. The P and N lanes side by side add about 40 fF of coupling between the sides, so a_c falls to 0.529, the value of the first drawn array, and the attempt was reverted for that.
 
 In a scratch copy of the fine_node deck at tt, with every capacitor between SCA1 and SCA2 nets removed from the extracted array of attempt 2, bound_imbalance_ff reads 2.87 fF, against 1.77 fF for the array of section 5 treated the same way. Most of that comes from the buses themselves. In the bound state the replica adds 8.35 fF to bus Y when its switch closes, while the comparator adds 4.59 fF to bus X. The drawn replica input carries 2.6 fF of wiring, and its pair copies sit in the vdd well while the comparator's input pair has its body on its tail. In attempt 2 the SCA1 lines of the crossing, on metal4, also couple 2.1 fF more between sections of one side than the SCA2 lines on metal1, and the calibration levels this with ground capacitance on SCA2, which adds about 1 fF to the imbalance. The row stays unmet at 3.62 fF. The adc bench at tt on attempt 2 gave a code error of 0 LSB and no code off on its held inputs.
+
+## 9 Phase non-overlaps with the control window
+
+The phase bench holds the bit that must act first back by the width of the control window (`benches/control_window.inc`), as design review W5 asks. Each gap then reads the delay difference of two chains of phase_gen less that width. The attempts are listed in the following table, with the window in ns, the worst slow-corner output delay of the stock flow and the worst gap of the phase bench on the schematic.
+
+| Attempt | Change | Window | Slow output delay | Worst gap | Result |
+|---|---|---|---|---|---|
+| 1 | Outputs through a mux after the decision register, as before | 0.30 to 1.00 | 3.52 ns | not run | the flow misses the window by 2.5 ns |
+| 2 | Every output from its own register, the decision through one mux in front of it | 0.45 to 1.80 | 2.32 ns (set flip-flops) | not run | the flow misses by 0.52 ns |
+| 3 | As 2, registers holding each bit against its reset value so that all reset to zero, clock pin driven by clkbuf_8 | 0.45 to 2.00 | 1.89 ns | -1.44 ns at ff_cold, -1.39 ns at tt | kept, flow met |
+| 4 | As 3, register sizes and clock tree pushed (MATCH_CELL_FOOTPRINT 0, larger sink clusters, no port buffers, only dfrtp_4) | 0.45 to 1.80 | 1.86 to 1.98 ns | not run | no gain, reverted |
+
+The window cannot be much narrower than 1.3 ns, because one register and its clock tree are about three times slower at the slow Liberty corner (ss, 1.60 V, 100 C) than at the fast one (ff, 1.95 V, -40 C). Lengthening the chains of phase_gen by the width would add about 1.5 ns at ff_cold and about 3.5 ns at ss_cold to each of the two dependent non-overlaps of cycle 2, far beyond the 0.6 ns of the timing budget and the 5.2 ns half cycle, so it was not tried. The gap rows stay unmet until phase_gen orders its dependent switches without relying on the arrival of the control bits.
