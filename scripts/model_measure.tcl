@@ -124,13 +124,18 @@ proc model::convert {params inputs args} {
     if {[llength $inputs] == 0} {
         error "no inputs to convert"
     }
-    set path [file rootname $params].inputs
-    set file [open $path w]
+    # the inputs go beside the run's own files, never into the source tree
+    set file [file tempfile path model_inputs]
     puts $file [join $inputs \n]
     close $file
     set codes {}
     set expected 0
-    foreach {index code} [run $params [list +inputs=$path {*}[options $args]] CODE] {
+    set result [catch {run $params [list +inputs=$path {*}[options $args]] CODE} lines]
+    file delete $path
+    if {$result} {
+        error $lines
+    }
+    foreach {index code} $lines {
         if {$index != $expected} {
             error "code $index out of order"
         }
