@@ -124,7 +124,7 @@ proc model::convert {params inputs args} {
     if {[llength $inputs] == 0} {
         error "no inputs to convert"
     }
-    # the inputs go beside the run's own files, never into the source tree
+    # a temporary file, so that no run writes into the source tree
     set file [file tempfile path model_inputs]
     puts $file [join $inputs \n]
     close $file
