@@ -21,6 +21,10 @@ vsrc_p src_p 0 pwl(
 + {tchange(2)} {vpos(code1)} {tchange(2) + 1n} {vpos(code2)}
 + {tchange(3)} {vpos(code2)} {tchange(3) + 1n} {vpos(code3)}
 + {tchange(4)} {vpos(code3)} {tchange(4) + 1n} {vpos(code4)}
++ {tchange(5)} {vpos(code4)} {tchange(5) + 1n} {vpos(code5)}
++ {tchange(6)} {vpos(code5)} {tchange(6) + 1n} {vpos(code6)}
++ {tchange(7)} {vpos(code6)} {tchange(7) + 1n} {vpos(code7)}
++ {tchange(8)} {vpos(code7)} {tchange(8) + 1n} {vpos(code8)}
 + )
 rsrc_p src_p inp {rsource}
 vsrc_n src_n 0 pwl(
@@ -29,6 +33,10 @@ vsrc_n src_n 0 pwl(
 + {tchange(2)} {vneg(code1)} {tchange(2) + 1n} {vneg(code2)}
 + {tchange(3)} {vneg(code2)} {tchange(3) + 1n} {vneg(code3)}
 + {tchange(4)} {vneg(code3)} {tchange(4) + 1n} {vneg(code4)}
++ {tchange(5)} {vneg(code4)} {tchange(5) + 1n} {vneg(code5)}
++ {tchange(6)} {vneg(code5)} {tchange(6) + 1n} {vneg(code6)}
++ {tchange(7)} {vneg(code6)} {tchange(7) + 1n} {vneg(code7)}
++ {tchange(8)} {vneg(code7)} {tchange(8) + 1n} {vneg(code8)}
 + )
 rsrc_n src_n inn {rsource}
 

@@ -6,16 +6,22 @@ namespace eval adc_runs {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Codes on both sides of coarse boundaries and full scale of both signs.
-    # Each run converts four of them after a discarded first conversion at
-    # code 100.
+    # Each run converts eight of them after a discarded first conversion at
+    # code 100, so that the discarded conversion and the run's tail are paid
+    # twice a corner rather than four times.
     variable held_codes  {0 15 16 63 64 87 88 127 128 135 136 191 192 239 240 255}
-    variable per_run     4
+    variable per_run     8
+    variable slots       9
     variable first_code  100
     variable zero_code   16
 }
 
 proc adc_runs::deck {header netlist codes clock_hz cells trim_code} {
     variable root
+    variable slots
+    if {[llength $codes] > $slots} {
+        error "a run holds at most $slots codes, not [llength $codes]"
+    }
     set lines [list "* adc run, codes $codes at $clock_hz Hz" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
@@ -23,10 +29,10 @@ proc adc_runs::deck {header netlist codes clock_hz cells trim_code} {
         ".param tclk = {1/$clock_hz}" \
         ".param conversions = [llength $codes]" \
         ".param trim_code = $trim_code"]
-    # adc_core.inc holds five codes, so a shorter run repeats its last one
+    # adc_core.inc holds nine codes, so a shorter run repeats its last one
     # in conversions that are not simulated
     set padded $codes
-    while {[llength $padded] < 5} {
+    while {[llength $padded] < $slots} {
         lappend padded [lindex $codes end]
     }
     set index 0
