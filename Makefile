@@ -11,7 +11,7 @@ NETLISTS   := $(CELLS:%=build/spice/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_TABLE := build/signoff/sar8.sim.adc/spec/adc/tt/codes.txt
 
-.PHONY: all main netlists rtl model layout layout-plot layout-calibrate test unit signoff crossings trim yield
+.PHONY: all main netlists rtl model layout layout-plot layout-calibrate test unit signoff crossings trim yield plots
 
 all: main
 
@@ -152,3 +152,14 @@ yield: netlists rtl layout
 	 } > build/yield/run.txt
 	$(YIELD_RUN) || echo "some samples failed or missed, see the table"
 	tclsh scripts/yield_table.tcl build/yield/run.txt $(YIELD_OUT)/spec/yield doc/yield.md
+
+# -----------------------------------------------------------------------------
+# Datasheet plots outside CI
+# -----------------------------------------------------------------------------
+
+# Runs the model at tt, the comparator at every corner and 10 trim samples at
+# ss_cold, at most two ngspice processes at a time, then writes doc/plots/.
+plots: netlists rtl model layout
+	@command -v gnuplot > /dev/null || { export DEBIAN_FRONTEND=noninteractive; \
+	    apt-get update -qq && apt-get install -y -qq gnuplot-nox > /dev/null; }
+	tclsh scripts/plots.tcl

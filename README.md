@@ -157,6 +157,7 @@ listed in `signoff/pending`.
 | `make crossings` | Runs the block benches at the crossings outside the locked corners and writes `doc/crossings.md`, in about 15 minutes on two cores. Not part of CI. |
 | `make trim CORNER=tt SAMPLE=0` | Trims the whole converter at 1.8 V and 27 C on the corner's process and passives, with mismatch sample SAMPLE (0 for none), and writes the code and the pre-trim offset to `build/trim/`, in 7 to 11 CPU minutes. Not part of CI. |
 | `make yield` | Trims 9 fixed-seed mismatch samples and converts the 16 held inputs of each at ss_cold, three samples side by side, and writes `doc/yield.md`, in about 90 minutes. Not part of CI. |
+| `make plots` | Runs the model bench at tt, the comparator bench at the five corners and 10 trim samples at ss_cold and -40 C, then draws the datasheet plots and their captions into `doc/plots/` with gnuplot, which it installs from Debian's packages where it is missing. It takes about 4 minutes of wall time and 6.5 CPU minutes. Not part of CI. |
 | `make layout-plot`, `make layout-calibrate` | Draw the layout picture, and rewrite the lane trim table from extracted weights. Not part of CI. |
 
 `.ci/run` installs the Debian packages it uses (make, tcl, tcllib), checks
@@ -229,7 +230,7 @@ that registers b8.
 | `rtl/` | `sar8_control` and its d_cosim wrapper |
 | `benches/` | ngspice decks and Tcl command benches |
 | `layout/` | Magic Tcl scripts of the drawn split array, its lane calibration and its picture |
-| `scripts/` | Measurement code, block runs of the model, the fine-phase table search and the crossing table |
+| `scripts/` | Measurement code, block runs of the model, the fine-phase table search, the crossing table and the datasheet plots |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `tests/` | Tests of the measurement code and the logic |
-| `doc/` | Plan review, recorded design attempts, crossing table, converter trim and its yield table, design-failure notes and the layout picture |
+| `doc/` | Plan review, recorded design attempts, crossing table, converter trim and its yield table, design-failure notes, the layout picture and the datasheet plots (`doc/plots/`, generated) |
