@@ -10,7 +10,7 @@ source [file join $root scripts plot_measure.tcl]
 set cases [file join $root tests cases plots]
 
 # ----------------------------------------------------------------------------
-# Helpers
+# Known records
 # ----------------------------------------------------------------------------
 
 proc near {value expected tolerance} {
