@@ -25,7 +25,7 @@ if {[catch {
     }
     set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set figures [trim_converter::run $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $library \
-        $env(SIGNOFF_DIR) $sample]
+        $env(SIGNOFF_DIR) $env(SIGNOFF_PROCESS) $sample]
 
     set lines [list "corner = $env(SIGNOFF_CORNER)" "sample = $sample" \
         "trim_vdd = $trim::trim_vdd" "trim_temp = $trim::trim_temp"]

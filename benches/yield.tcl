@@ -58,7 +58,8 @@ if {[catch {
         set header [file join $folder sample_header.spice]
         trim_converter::header $env(SIGNOFF_HEADER) $header $env(SIGNOFF_VDD) $env(SIGNOFF_TEMP) $sample
     }
-    set trim [trim_converter::run $header $env(SIGNOFF_NETLIST) $library $trim_folder]
+    set trim [trim_converter::run $header $env(SIGNOFF_NETLIST) $library $trim_folder \
+        $env(SIGNOFF_PROCESS)]
     dict for {name value} $trim {
         record $path trim_$name $value
     }

@@ -41,23 +41,27 @@ proc adc_runs::deck {header netlist codes clock_hz cells trim_code} {
         incr index
     }
 
-    # The register delay is the control window's maximum at the slow process,
-    # its minimum at the fast one and their mean at typical.
     global env
-    switch -- $env(SIGNOFF_PROCESS) {
-        ss      {set delay control_delay_max_ns}
-        ff      {set delay control_delay_min_ns}
-        tt      {set delay {(control_delay_min_ns+control_delay_max_ns)/2}}
-        default {error "no control delay for process $env(SIGNOFF_PROCESS)"}
-    }
-
-    # ngspice lowers the case of a sim_args path, so the logic is linked here
-    lappend lines \
-        ".include \"[file join $root benches control_window.inc]\"" \
-        ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim.vvp\"\] delay={$delay*1e-9}" \
+    lappend lines {*}[logic_model $env(SIGNOFF_PROCESS)] \
         ".include \"[file join $root benches adc_core.inc]\"" \
         ".end"
     return [join $lines \n]
+}
+
+# The logic's d_cosim model. Its register delay is the control window's
+# maximum at the slow process, its minimum at the fast one and their mean at
+# typical. ngspice lowers the case of a sim_args path, so the logic is linked
+# into each run folder.
+proc adc_runs::logic_model {process} {
+    variable root
+    switch -- $process {
+        ss      {set delay control_delay_max_ns}
+        ff      {set delay control_delay_min_ns}
+        tt      {set delay {(control_delay_min_ns+control_delay_max_ns)/2}}
+        default {error "no control delay for process '$process'"}
+    }
+    return [list ".include \"[file join $root benches control_window.inc]\"" \
+        ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim.vvp\"\] delay={$delay*1e-9}"]
 }
 
 # Folders and decks of the runs that convert the given inputs, each run

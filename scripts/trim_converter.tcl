@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] trim_search.tcl]
+source [file join [file dirname [info script]] adc_runs.tcl]
 
 namespace eval trim_converter {
     variable root         [file normalize [file join [file dirname [info script]] ..]]
@@ -87,7 +88,7 @@ proc trim_converter::reset_source {count} {
 # Deck
 # ----------------------------------------------------------------------------
 
-proc trim_converter::surroundings {count} {
+proc trim_converter::surroundings {count process} {
     variable root
     variable clock_hz
     variable start_ns
@@ -97,8 +98,7 @@ proc trim_converter::surroundings {count} {
         ".param tstart  = ${start_ns}n" \
         ".param rsource = 500" \
         "" \
-        "* ngspice lowers the case of a sim_args path, so the logic is linked here" \
-        ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"./cosim.vvp\"\] delay=1.8n" \
+        {*}[adc_runs::logic_model $process] \
         "" \
         "* inputs shorted at the common mode, with vdiffp and vdiffn adding the" \
         "* differential input" \
@@ -184,14 +184,14 @@ proc trim_converter::control {vdd} {
     return [join $lines \n]
 }
 
-proc trim_converter::deck {header netlist cells top vdd} {
+proc trim_converter::deck {header netlist cells top vdd process} {
     return [join [list \
         "* converter trim and pre-trim offset" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         $cells \
         ".include \"$top\"" \
-        [surroundings [decision_count]] \
+        [surroundings [decision_count] $process] \
         [control $vdd] \
         ".end"] \n]
 }
@@ -284,9 +284,9 @@ proc trim_converter::figures {results} {
 }
 
 # Trim at the trim condition on the process, passives and mismatch of the
-# header. top holds sar8_analog, and seed selects a mismatch sample of a
-# nominal header.
-proc trim_converter::run {header netlist library folder {seed 0} {top ""}} {
+# header. process (ss, tt or ff) sets the logic's register delay, top holds
+# sar8_analog, and seed selects a mismatch sample of a nominal header.
+proc trim_converter::run {header netlist library folder process {seed 0} {top ""}} {
     variable root
     variable cells
     if {$top eq ""} {
@@ -299,7 +299,7 @@ proc trim_converter::run {header netlist library folder {seed 0} {top ""}} {
     }
     set condition [file join $folder trim_header.spice]
     header $header $condition $trim::trim_vdd $trim::trim_temp $seed
-    set deck [deck $condition $netlist [kit::cells $library $cells] $top $trim::trim_vdd]
+    set deck [deck $condition $netlist [kit::cells $library $cells] $top $trim::trim_vdd $process]
     lassign [simulate $deck $folder] text seconds
     variable results
     set figures [figures [trim::parse $text $results]]

@@ -74,7 +74,7 @@ proc run_model {model {rising 1}} {
     close $handle
     set saved $trim_converter::rising
     set trim_converter::rising $rising
-    set failed [catch {trim_converter::run $header $netlist $library $folder 0 $top} result options]
+    set failed [catch {trim_converter::run $header $netlist $library $folder tt 0 $top} result options]
     set trim_converter::rising $saved
     return -options $options $result
 }
@@ -146,7 +146,7 @@ test converter-missing-top {a missing converter netlist fails} -body {
     global library
     set folder [makeDirectory converter_missing]
     set header [write_header $folder $positive]
-    trim_converter::run $header $header $library $folder 0 [file join $folder none.spice]
+    trim_converter::run $header $header $library $folder tt 0 [file join $folder none.spice]
 } -returnCodes error -match glob -result {cannot read*}
 
 # ----------------------------------------------------------------------------
