@@ -50,3 +50,5 @@ The runs of the procedure are listed in the following table. Each ran on transis
 | `make yield YIELD_SAMPLE=1 YIELD_INPUTS=0,255` | ss, passives high | 1 | 16 | -0.125 mV | -0.125 mV | 2.5 mV (15 to 16) | 587 s and 541 s |
 
 The step is referred to the converter input. The comparator alone steps 3.1 mV at tt from code 16 (trim bench, tt, no mismatch), and the top node passes about half of the input to the comparator in the coarse steps, which accounts for the factor of two. The trimmed yield at ss_cold is in `doc/yield.md`.
+
+Sample 5 of the yield run failed in its trim with "1 transients stopped early". `make trim CORNER=ss_cold SAMPLE=5` on commit 1e992cd (the logic's delay still typed in as 1.8 ns) failed the same way after 617 CPU seconds. A copy of its deck that echoes each decision showed that the 25th of the 38 decisions found no `time` vector after `resume`, and that ngspice then started the transient again from zero for the remaining decisions. The cause inside ngspice's stop and resume was not found, and the procedure counts such a decision as incomplete and stops rather than read it.
