@@ -249,8 +249,10 @@ The following table lists each failing case with its severity and cover.
      - Five corners, the extracted array, the model and four faults overrun
        CI's 30 minutes.
      - serious
-     - The adc bench runs its inputs in four parallel runs, the two
-       configurations run side by side, and faults aim at short benches.
+     - The adc bench runs its 16 inputs in two parallel runs of eight, so
+       that the discarded first conversion is paid twice a corner, the two
+       configurations run side by side, and the four faults aim at the
+       phase, model, logic and ratio benches.
      - CI wall time and each bench's CPU time in the README (now).
    * - W5
      - The d_cosim delay would have been a constant typed by hand, and skew

@@ -58,13 +58,17 @@ PERFORMANCE
 
 The trim runs on the whole converter at 1.8 V and 27 C with both inputs shorted at the 0.6 V common mode through the source impedance. A binary search over the five trim bits sets the code toward half of the MSB decisions high, and the code with the smaller residual of the two on which the search ends is written to the trim pins. Each decision is one conversion without noise, which decides as well as several because ngspice devices make no noise in a transient. The procedure is `make trim`, described in `doc/trim.md`, and the same search (`trim::search`) trims the comparator in the trim bench and in the model's block runs.
 
-TRIM
+The runs of the procedure on the whole converter are listed in `doc/trim.md`. At tt without mismatch it chose code 16, with a pre-trim offset of +0.625 mV and a step of 6.0 mV between neighbouring codes at the converter input. The comparator's own trim, as the trim bench runs it on 30 mismatch samples at ss_cold, is given in section 5 under trim_offset, and the following plot shows ten of those samples before and after trim.
+
+![offset before and after trim](plots/offset.png)
 
 ## 7 Linearity yield
 
 The locked rows dnl and missing_codes are judged on the extracted capacitor ratios without a random term. The trim bench adds two figures for each of its 30 mismatch samples at ss_cold, -40 C and 85 C: the model's DNL with that sample's own trimmed offset on the extracted weights (rows sample_dnl and sample_missing_codes), and the DNL with the sample's own MIM draw as well (stretch row sample_yield_mim, the share of samples within 0.5 LSB with no missing code).
 
-YIELD
+The trimmed samples of the whole converter are converted by `make yield` at ss, 1.62 V, -40 C, each trimmed at 1.8 V and 27 C on its own process. The run on commit 788ac9c trimmed and converted 8 of 9 fixed-seed samples, each within 1 LSB on the 16 held inputs, and its generated table is `doc/yield.md`. Sample 5 failed in its trim because one of its 38 decisions stopped early inside ngspice (`doc/trim.md` section 5), so it has no conversion.
+
+The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
 
 ## 8 Power
 
@@ -72,7 +76,19 @@ POWER
 
 ## 9 Curves
 
-PLOTS
+The curves below are made by `make plots` (`scripts/plots.tcl`, gnuplot driven from Tcl), which names the runs behind each in the generated `doc/plots/README.md`. The DNL, INL and spectrum come from the model at tt with the parameters of the model bench's block runs (extracted array, other cells from their schematics). The offsets and the decision times come from the comparator's schematic.
+
+![DNL](plots/dnl.png)
+
+![INL](plots/inl.png)
+
+![output spectrum](plots/spectrum.png)
+
+![decision time over the corners](plots/decision.png)
+
+The layout of the split arrays of both sides is drawn by `layout/split_array.tcl` and plotted by Magic (`make layout-plot`).
+
+![split array layout](split_array_layout.png)
 
 ## 10 Open items
 
