@@ -18,7 +18,9 @@ vinput    mid       0 0.6
 * window, so the bit that must act first is held back by the window's width.
 * The first conversion delays drv_en in cycle 0 and the vcm switch and the
 * short in cycle 2; the second, from 95.6 ns, delays the sections, the
-* replica and samp instead, for the gaps that follow them.
+* replica and samp instead, for the gaps that follow them. The spare unit
+* (bits 14 and 15) moves only in cycle 6, as in sar8_control, because
+* phase_gen holds it while S and the drivers are on.
 .include benches/control_window.inc
 .param skew = {(control_delay_max_ns - control_delay_min_ns)*1e-9}
 .csparam phase_skew = {skew}
@@ -61,8 +63,8 @@ vdp10 dp10_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.
 vdp11 dp11_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
 vdp12 dp12_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
 vdp13 dp13_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
-vdp14 dp14_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
-vdp15 dp15_source 0 pwl(0n 0 22.8n 0 22.9n {vdd} 33.2n {vdd} 33.3n 0 64.4n 0 64.5n {vdd})
+vdp14 dp14_source 0 pwl(0n 0 64.4n 0 64.5n {vdd})
+vdp15 dp15_source 0 pwl(0n 0 64.4n 0 64.5n {vdd})
 vdn0 dn0_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
 vdn1 dn1_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
 vdn2 dn2_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
@@ -77,8 +79,8 @@ vdn10 dn10_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {
 vdn11 dn11_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
 vdn12 dn12_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
 vdn13 dn13_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
-vdn14 dn14_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
-vdn15 dn15_source 0 pwl(0n {vdd} 22.8n {vdd} 22.9n 0 33.2n 0 33.3n {vdd} 64.4n {vdd} 64.5n 0)
+vdn14 dn14_source 0 pwl(0n {vdd} 64.4n {vdd} 64.5n 0)
+vdn15 dn15_source 0 pwl(0n {vdd} 64.4n {vdd} 64.5n 0)
 xbuffer_clk clk_source 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
 xbuffer_samp samp_source 0 0 vdd_logic vdd_logic samp sky130_fd_sc_hd__buf_2
 xbuffer_vcm_on vcm_on_source 0 0 vdd_logic vdd_logic vcm_on sky130_fd_sc_hd__buf_2
@@ -387,7 +389,7 @@ ccomp_clk comp_clk 0 30f
 
 .control
 set num_threads=1
-save i(vphase) v(comp_clk) v(dnb0) v(dnb7) v(dpb0) v(dpb7) v(en) v(en_b) v(rep_g) v(rep_gb) v(s_g) v(s_gb) v(samp_g) v(samp_gb) v(sec_g0) v(sec_g7) v(sec_gb0) v(sec_gb7) v(short_g) v(vcm_g) v(vdd)
+save i(vphase) v(comp_clk) v(dnb0) v(dnb7) v(dnb14) v(dnb15) v(dpb0) v(dpb7) v(dpb14) v(dpb15) v(en) v(en_b) v(rep_g) v(rep_gb) v(s_g) v(s_gb) v(samp_g) v(samp_gb) v(sec_g0) v(sec_g7) v(sec_gb0) v(sec_gb7) v(short_g) v(vcm_g) v(vdd)
 tran 20p 121n
 .endc
 

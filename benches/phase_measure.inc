@@ -65,10 +65,14 @@ let s_b_off = -1
 meas tran s_b_off when v(s_gb)=$&half rise=1 from=64.4n to=68.4n
 let dpb0_cycle6 = -1
 meas tran dpb0_cycle6 when v(dpb0)=$&half fall=1 from=64.4n to=68.4n
-let dpb7_cycle6 = -1
-meas tran dpb7_cycle6 when v(dpb7)=$&half fall=1 from=64.4n to=68.4n
-let dnb7_cycle6 = -1
-meas tran dnb7_cycle6 when v(dnb7)=$&half rise=1 from=64.4n to=68.4n
+let dpb14_cycle6 = -1
+meas tran dpb14_cycle6 when v(dpb14)=$&half fall=1 from=64.4n to=68.4n
+let dpb15_cycle6 = -1
+meas tran dpb15_cycle6 when v(dpb15)=$&half fall=1 from=64.4n to=68.4n
+let dnb14_cycle6 = -1
+meas tran dnb14_cycle6 when v(dnb14)=$&half rise=1 from=64.4n to=68.4n
+let dnb15_cycle6 = -1
+meas tran dnb15_cycle6 when v(dnb15)=$&half rise=1 from=64.4n to=68.4n
 let sec0_off = -1
 meas tran sec0_off when v(sec_g0)=$&half fall=1 from=74.8n to=78.8n
 let sec0_b_off = -1
@@ -206,10 +210,16 @@ end
 if dpb0_cycle6 < 0
   let missing = missing + 1
 end
-if dpb7_cycle6 < 0
+if dpb14_cycle6 < 0
   let missing = missing + 1
 end
-if dnb7_cycle6 < 0
+if dpb15_cycle6 < 0
+  let missing = missing + 1
+end
+if dnb14_cycle6 < 0
+  let missing = missing + 1
+end
+if dnb15_cycle6 < 0
   let missing = missing + 1
 end
 if sec0_off < 0
@@ -336,10 +346,12 @@ let last[6] = rep_on2
 let last[7] = rep_b_on2
 let last = maximum(last)
 let gap_sec_samp = first - last
-let first = vector(3)
-let first[0] = dpb0_cycle6
-let first[1] = dpb7_cycle6
-let first[2] = dnb7_cycle6
+* the spare unit of SCA2 is the only data that moves in cycle 6
+let first = vector(4)
+let first[0] = dpb14_cycle6
+let first[1] = dpb15_cycle6
+let first[2] = dnb14_cycle6
+let first[3] = dnb15_cycle6
 let first = minimum(first)
 let last = vector(2)
 let last[0] = s_off
@@ -360,9 +372,9 @@ let last[4] = rep_off
 let last[5] = rep_b_off
 let last = maximum(last)
 let gap_sec_s = first - last
-* phase_gen's own two non-overlaps of cycle 2, without the skew that each
-* of the two gaps above carries
-let cycle2_nonoverlap = gap_vcm_samp + gap_samp_en + 2*phase_skew
+* Each follower waits for its leader's gate, so a gap read with the leader
+* held back is already phase_gen's own non-overlap and carries no skew.
+let cycle2_nonoverlap = gap_vcm_samp + gap_samp_en
 let equalize_margin = 85.25e-9 - equalize_off
 
 * ----------------------------------------------------------------------------

@@ -166,7 +166,7 @@ test phase-first "deciding edge first in each list" -body {
         gap_sec_samp_ns      0.40 0.005
         gap_s_data_ns        0.35 0.005
         gap_sec_s_ns         0.45 0.005
-        cycle2_nonoverlap_ns 0.60 0.005
+        cycle2_nonoverlap_ns 0.50 0.005
         equalize_margin_ns   4.75 0.005
         gate_delay_ns        0.35 0.005
         last_edge_ns         1.35 0.005
@@ -183,7 +183,7 @@ test phase-last "deciding edge last in each list" -body {
         gap_sec_samp_ns      0.35 0.005
         gap_s_data_ns        0.40 0.005
         gap_sec_s_ns         0.50 0.005
-        cycle2_nonoverlap_ns 1.15 0.005
+        cycle2_nonoverlap_ns 0.55 0.005
         equalize_margin_ns   4.25 0.005
         gate_delay_ns        0.50 0.005
         last_edge_ns         1.30 0.005
@@ -198,7 +198,7 @@ test phase-second "samp's gaps come from the second conversion" -body {
         gap_samp_en_ns       0.40 0.005
         gap_en_sec_ns        0.25 0.005
         gap_sec_samp_ns      0.50 0.005
-        cycle2_nonoverlap_ns 0.70 0.005
+        cycle2_nonoverlap_ns 0.60 0.005
     }
 } -result {}
 

@@ -23,8 +23,12 @@ vs_g       s_g       0 pwl(0 1.8  {t_s_off*1n - 50p} 1.8  {t_s_off*1n + 50p} 0  
 vs_gb      s_gb      0 pwl(0 0  {t_s_b_off*1n - 50p} 0  {t_s_b_off*1n + 50p} 1.8  {t_s_b_on*1n - 50p} 1.8  {t_s_b_on*1n + 50p} 0)
 vdpb0      dpb0      0 pwl(0 1.8  {t_dpb0_cycle2*1n - 50p} 1.8  {t_dpb0_cycle2*1n + 50p} 0  {t_dpb0_cycle3*1n - 50p} 0  {t_dpb0_cycle3*1n + 50p} 1.8  {t_dpb0_cycle6*1n - 50p} 1.8  {t_dpb0_cycle6*1n + 50p} 0)
 vdnb0      dnb0      0 pwl(0 0  {t_dnb0_cycle2*1n - 50p} 0  {t_dnb0_cycle2*1n + 50p} 1.8  {t_dnb0_cycle3*1n - 50p} 1.8  {t_dnb0_cycle3*1n + 50p} 0)
-vdpb7      dpb7      0 pwl(0 1.8  {t_dpb7_cycle2*1n - 50p} 1.8  {t_dpb7_cycle2*1n + 50p} 0  {34n - 50p} 0  {34n + 50p} 1.8  {t_dpb7_cycle6*1n - 50p} 1.8  {t_dpb7_cycle6*1n + 50p} 0)
-vdnb7      dnb7      0 pwl(0 0  {t_dnb7_cycle2*1n - 50p} 0  {t_dnb7_cycle2*1n + 50p} 1.8  {34n - 50p} 1.8  {34n + 50p} 0  {t_dnb7_cycle6*1n - 50p} 0  {t_dnb7_cycle6*1n + 50p} 1.8)
+vdpb7      dpb7      0 pwl(0 1.8  {t_dpb7_cycle2*1n - 50p} 1.8  {t_dpb7_cycle2*1n + 50p} 0  {34n - 50p} 0  {34n + 50p} 1.8)
+vdnb7      dnb7      0 pwl(0 0  {t_dnb7_cycle2*1n - 50p} 0  {t_dnb7_cycle2*1n + 50p} 1.8  {34n - 50p} 1.8  {34n + 50p} 0)
+vdpb14     dpb14     0 pwl(0 1.8  {t_dpb14_cycle6*1n - 50p} 1.8  {t_dpb14_cycle6*1n + 50p} 0)
+vdpb15     dpb15     0 pwl(0 1.8  {t_dpb15_cycle6*1n - 50p} 1.8  {t_dpb15_cycle6*1n + 50p} 0)
+vdnb14     dnb14     0 pwl(0 0  {t_dnb14_cycle6*1n - 50p} 0  {t_dnb14_cycle6*1n + 50p} 1.8)
+vdnb15     dnb15     0 pwl(0 0  {t_dnb15_cycle6*1n - 50p} 0  {t_dnb15_cycle6*1n + 50p} 1.8)
 
 * ----------------------------------------------------------------------------
 * Gated comparator clock, one idle glitch in each window

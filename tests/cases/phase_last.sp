@@ -9,7 +9,8 @@
 .param t_en_on=23.95 t_en_b_on=23.85 t_dpb0_cycle2=23.60 t_dnb0_cycle2=23.65
 .param t_dpb7_cycle2=23.55 t_dnb7_cycle2=23.50 t_comp_clk_on=28.55 t_comp_clk_off=33.45
 .param t_dpb0_cycle3=34.00 t_dnb0_cycle3=33.95 t_s_off=64.85 t_s_b_off=64.75
-.param t_dpb0_cycle6=65.35 t_dpb7_cycle6=65.30 t_dnb7_cycle6=65.25 t_sec0_off=75.00
+.param t_dpb0_cycle6=65.35 t_dpb14_cycle6=65.35 t_dpb15_cycle6=65.30
+.param t_dnb14_cycle6=65.40 t_dnb15_cycle6=65.25 t_sec0_off=75.00
 .param t_sec0_b_off=75.02 t_sec7_off=75.04 t_sec7_b_off=75.06 t_rep_off=75.08
 .param t_rep_b_off=75.20 t_s_on=75.80 t_s_b_on=75.75 t_equalize_on=75.70
 .param t_equalize_off=81.00
@@ -27,7 +28,7 @@ rphase     vdd_phase 0 18k
 
 .control
 set num_threads=1
-save i(vphase) v(comp_clk) v(dnb0) v(dnb7) v(dpb0) v(dpb7) v(en) v(en_b) v(rep_g) v(rep_gb) v(s_g) v(s_gb) v(samp_g) v(samp_gb) v(sec_g0) v(sec_g7) v(sec_gb0) v(sec_gb7) v(short_g) v(vcm_g) v(vdd)
+save i(vphase) v(comp_clk) v(dnb0) v(dnb7) v(dnb14) v(dnb15) v(dpb0) v(dpb7) v(dpb14) v(dpb15) v(en) v(en_b) v(rep_g) v(rep_gb) v(s_g) v(s_gb) v(samp_g) v(samp_gb) v(sec_g0) v(sec_g7) v(sec_gb0) v(sec_gb7) v(short_g) v(vcm_g) v(vdd)
 tran 20p 121n
 .endc
 
