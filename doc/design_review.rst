@@ -97,7 +97,7 @@ The following table lists each failing case with its severity and cover.
        with its bottom plate at vref to about -0.6 V.
      - minor
      - Drivers off, then sections, S, short and vcm switch on, then sampling
-       switches on, ordered by ``phase_gen`` tiers.
+       switches on, ordered by the interlocks of ``phase_gen``.
      - ``tests/tb_control.sv`` order check and the ``adc`` bench's lowest
        top-plate voltage (now).
    * - R10

@@ -83,6 +83,13 @@ corner is named.
 | phase_cycle2, two dependent non-overlaps | at most 0.6 ns | 0.55 ns | ss_hot (0.49 at ss_cold) | `phase`, schematic | met |
 | phase_equalize, end of the cycle-7 short before the edge | at least 2 ns | 4.81 ns | ss_cold | `phase`, schematic | met |
 
+phase_gen was rebuilt with interlocks after that run
+(`doc/failures/phase-control-skew.md`), and the phase bench now holds the bit
+that must act first back by the width of the control window. Its rows were
+then run with `signoff sim` on the schematic at each corner. The six gaps hold
+0.121 ns or more (ff_cold), phase_gate_delay reads 0.60 ns and phase_cycle2
+0.48 ns (both at ss_cold), and `doc/attempts.md` section 9 lists every figure.
+
 The drawn array has its own configuration, `signoff/split_array.toml`, which
 passed in the same CI run. Its figures are listed in the following table.
 
@@ -97,9 +104,11 @@ passed in the same CI run. Its figures are listed in the following table.
 
 Both planted faults were caught in the same run. `fault_layout` draws the
 lane of tn14 three times as long as that of its mirror image tn6 and moves
-section_ratio to 7.56 % at ff_hot. `fault_circuit` draws the pull-down of the phase
-generator's en delay at minimum length and moves phase_gap_samp_en to
--0.043 ns at ss_hot. The crossings of the specification's ranges outside the
+section_ratio to 7.56 % at ff_hot. `fault_circuit` drew the pull-down of the phase
+generator's en delay at minimum length and moved phase_gap_samp_en to
+-0.043 ns at ss_hot. For the interlocked phase_gen it ties the samp_gb sense of
+the drivers' enable to drv_en instead, which moves phase_gap_samp_en to between
+-0.58 and -1.11 ns at the five corners in `signoff sim` runs on a patched copy. The crossings of the specification's ranges outside the
 locked corners were run by `make crossings` and are listed in
 `doc/crossings.md`. The review cases of the plan and the first converter, with
 the test or run that covers each, are in `doc/design_review.rst`, and the

@@ -248,4 +248,37 @@ The phase bench holds the bit that must act first back by the width of the contr
 | 3 | As 2, registers holding each bit against its reset value so that all reset to zero, clock pin driven by clkbuf_8 | 0.45 to 2.00 | 1.89 ns | -1.44 ns at ff_cold, -1.39 ns at tt | kept, flow met |
 | 4 | As 3, register sizes and clock tree pushed (MATCH_CELL_FOOTPRINT 0, larger sink clusters, no port buffers, only dfrtp_4) | 0.45 to 1.80 | 1.86 to 1.98 ns | not run | no gain, reverted |
 
-The window cannot be much narrower than 1.3 ns, because one register and its clock tree are about three times slower at the slow Liberty corner (ss, 1.60 V, 100 C) than at the fast one (ff, 1.95 V, -40 C). Lengthening the chains of phase_gen by the width would add about 1.5 ns at ff_cold and about 3.5 ns at ss_cold to each of the two dependent non-overlaps of cycle 2, far beyond the 0.6 ns of the timing budget and the 5.2 ns half cycle, so it was not tried. The gap rows stay unmet until phase_gen orders its dependent switches without relying on the arrival of the control bits.
+The window cannot be much narrower than 1.3 ns, because one register and its clock tree are about three times slower at the slow Liberty corner (ss, 1.60 V, 100 C) than at the fast one (ff, 1.95 V, -40 C). Lengthening the chains of phase_gen by the width would add about 1.5 ns at ff_cold and about 3.5 ns at ss_cold to each of the two dependent non-overlaps of cycle 2, far beyond the 0.6 ns of the timing budget and the 5.2 ns half cycle, so it was not tried. The gap rows therefore had to wait for a phase_gen that orders its dependent switches without relying on the arrival of the control bits.
+
+Retiming the control word inside phase_gen was not tried either. A local clock edge would have to follow the bits by more than 1.55 ns at ff_cold, and a delay line of that length is about twice as long at ss_cold, while phase_gate_delay allows 0.7 ns from the buffer input of the held-back bit.
+
+phase_gen was rebuilt with interlocks instead, in which each follower waits for the gate of its leader (doc/failures/phase-control-skew.md). The attempts ran the phase bench deck on edited netlists of phase_gen at ss_cold and ff_cold, and are listed in the following table with the worst gap at ff_cold and the two dependent non-overlaps of cycle 2 at ss_cold, in ns.
+
+| Attempt | Change | Worst gap, ff_cold | Cycle 2, ss_cold | Result |
+|---|---|---|---|---|
+| 5 | Interlocks on every dependent edge, samp held by a C-element whose reset runs through three pfets in series, followers of en reading en_b | 0.112 (en to sec) | 0.691 | cycle 2 over its budget |
+| 6 | As 5, reset through two pfets against a weak keeper, followers reading en_b through two inverters (en_idle) | 0.128 (samp to en) | 0.654 | samp_gb fell after the bench's 6 ns window at ss_cold, so that run printed no figures |
+| 7 | As 6, samp_g driven through three inverters | 0.128 | 0.875 | reverted |
+| 8 | Static C-element without a keeper, three inverters | 0.128 | 0.669 | superseded |
+| 9 | As 8, one inverter of 6/3, reset pair at 4 um | 0.128 | 0.556 (0.549 at ss_hot) | superseded |
+| 10 | As 9, reset pair at 6 um, samp_g inverter at 8/4 | 0.128 | 0.521 | superseded |
+| 11 | As 10, samp_gb device at the top of the en_gate stack | 0.130 | 0.523 | reverted, en off 15 ps later |
+| 12 | As 10, lvt en_gate stack at 1.68 um and lvt samp_g pull-down | 0.113 (samp to en) | 0.474 | superseded, samp to en near its floor |
+| 13 | As 12, en_gate stack at 1.2 um, reset pair at 8 um | 0.126 | 0.486 | superseded, free fell only 16 ps before the late edge of a section at ff_cold |
+| 14 | As 13, en_gate stack at 1.4 um, samp set stack at 3 um, section stacks at 1.2 um, free pull-downs at 1.68 um, sec_wait pull-down at L 1 um | 0.121 (samp to en) | 0.479 (0.468 at ss_hot) | kept, free falls 68 ps before the late edge of a section at ff_cold |
+
+Each interlock delay is 1.8 to 2.1 times longer at ss_cold than at ff_cold, so the floor of 0.1 ns at ff_cold leaves little room under the 0.6 ns of cycle 2. Attempt 14 is the schematic. Run with `signoff sim` on the schematic, every row of the phase bench holds at the five corners, as listed in the following table in ns.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase_gap_vcm_samp | 0.172 | 0.232 | 0.236 | 0.130 | 0.140 |
+| phase_gap_samp_en | 0.164 | 0.247 | 0.232 | 0.121 | 0.129 |
+| phase_gap_en_sec | 0.337 | 0.516 | 0.490 | 0.246 | 0.261 |
+| phase_gap_sec_samp | 0.413 | 0.587 | 0.583 | 0.305 | 0.338 |
+| phase_gap_s_data | 0.333 | 0.538 | 0.516 | 0.228 | 0.240 |
+| phase_gap_sec_s | 0.550 | 0.837 | 0.799 | 0.394 | 0.423 |
+| phase_gate_delay | 0.412 | 0.602 | 0.561 | 0.307 | 0.336 |
+| phase_cycle2 | 0.336 | 0.479 | 0.468 | 0.251 | 0.269 |
+| phase_equalize | 4.90 | 4.74 | 4.78 | 4.97 | 4.96 |
+
+phase_cycle2 is a row at ss_cold and ss_hot only, and the other corners are printed for comparison. The phase generator draws 106.9 uW at tt in this bench, 83.0 to 149.4 uW over the corners. The planted circuit fault ties the samp_gb sense of the en_gate stack to drv_en, and gap_samp_en then reads -0.796 ns at tt, -1.106 ns at ss_cold, -1.111 ns at ss_hot, -0.584 ns at ff_cold and -0.659 ns at ff_hot on a patched copy. The adc bench at tt, run once on this schematic with the extracted array, converts all 16 held inputs to their ideal codes, agrees with the model on each, and reads 157.5 uW for the analog blocks and reference.
