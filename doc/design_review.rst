@@ -259,4 +259,7 @@ The following table lists each failing case with its severity and cover.
        between control outputs was unchecked.
      - serious
      - A clock-to-output window set once and read by the flow and the decks.
-     - flow_setup, flow_hold and the phase rows (later).
+       phase_gen orders its dependent switches by interlocks on the gates of
+       their leaders, so the window's width no longer eats its non-overlaps.
+     - flow_setup and flow_hold of the ``flow`` bench, and the six phase gap
+       rows with the window's width applied as adverse skew (now).
