@@ -24,53 +24,34 @@ A 5-bit capacitive trim on the comparator cancels its offset in production.
 
 ## 2 Results
 
-The following table gives each locked row with its limit and figure. Every
-figure comes from `signoff run signoff/sar8.toml` within `make test`, run by
-`.ci/run` on a clean clone of commit f29064f with an empty home folder. The
-leaf cells are simulated from their schematics with estimated wire loads, and
-the split arrays of both sides from their drawn layout, extracted with wiring
-capacitance. The benches `adc`, `adc120` and `fine_node` hold the extracted
-array, the others hold no array. The run ended SIGNOFF OPEN for sar8, with
-every failure listed in `signoff/pending`, and SIGNOFF PASS for the drawn
-array.
+The following table gives each locked row with its limit and its worst figure over the corners and samples. Every figure comes from `signoff run signoff/sar8.toml` within `make test`, run by `.ci/run` on a clean clone of commit 7edad80 with an empty home folder on this 8-core machine. The leaf cells are simulated from their schematics with estimated wire loads, the split arrays of both sides from their drawn layout extracted with wiring capacitance, and the control logic through d_cosim. The model rows come from the real-number model with parameters from block runs at the same corner. The run ended SIGNOFF OPEN for sar8, with every failure listed in `signoff/pending`, and SIGNOFF PASS for the drawn array. The datasheet, `doc/datasheet.md`, gives the figures of every corner.
 
-| Row | Limit | Figure | Corner | Source | Status |
-|---|---|---|---|---|---|
-| codes_typical, worst code error on 16 held inputs | at most 1 LSB | 0 LSB | tt | `adc`, extracted array | met |
-| codes_corners, the same at every corner | at most 1 LSB | 1 LSB | ff_cold and ff_hot (0 at tt, ss_cold, ss_hot) | `adc`, extracted array | met |
-| power_typical, analog blocks and reference | at most 300 uW | 151.2 uW | tt | `adc`, extracted array | met |
-| codes_120mhz, 10 MS/s (stretch) | at most 1 LSB | 0 LSB | tt | `adc120`, extracted array | met |
-| comparator_delay, 1 mV of either sign | at most 3 ns | 1.78 ns | ss_cold | `comparator`, schematic | met |
-| trim_offset, 30 samples after trim | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold | `trim`, schematic | met |
-| pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | `trim`, schematic | printed |
-| sndr, dnl, missing_codes, sndr_48 | see limits file | none | every corner | model | not built |
-| model_agreement | at most 1 LSB | none | every corner | `adc` and model | not built |
-| logic_bench, logic_reset | 0 | none | | logic bench | not built |
-| flow_violations, flow_setup, flow_hold, logic_power | see limits file | none | | stock flow | not built |
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| codes_typical, worst code error on 16 held inputs | at most 1 LSB | 0 LSB | tt | `adc`, extracted array |
+| codes_corners, the same at every corner | at most 1 LSB | 1 LSB | ff_cold, ff_hot (0 at tt, ss_cold, ss_hot) | `adc`, extracted array |
+| power_typical, analog blocks and reference | at most 300 uW | 157.6 uW | tt | `adc`, extracted array |
+| codes_120mhz, 10 MS/s (stretch) | at most 1 LSB | 0 LSB | tt | `adc120`, extracted array |
+| comparator_delay, 1 mV of either sign | at most 3 ns | 1.78 ns | ss_cold | `comparator`, schematic |
+| trim_offset, 30 samples after trim | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold | `trim`, schematic |
+| pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | `trim`, schematic |
+| sndr, -1 dBFS tone near 3.9 MHz | at least 46 dB | 47.89 dB | ff_hot (48.51 at ss_cold) | model |
+| sndr_48 (stretch) | at least 48 dB | 47.89 dB | ff_hot | model, missed at ff_hot only |
+| dnl | at most 0.5 LSB | 0.108 LSB | ff_hot | model, extracted weights |
+| missing_codes | 0 | 0 | every corner | model, extracted weights |
+| model_agreement, model against transistors on the 16 inputs | at most 1 LSB | 1 LSB | ff_cold, ff_hot (0 at tt, ss_cold, ss_hot) | `adc` and model |
+| logic_bench, failed checks over every code and seeded inputs | 0 | 0 | | `logic`, RTL and model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | `logic`, Icarus |
+| flow_violations, after detailed routing | 0 | 0 | | stock flow, sky130hd |
+| flow_setup, worst over slow and fast corners | at least 0 ns | 0.11 ns | | stock flow |
+| flow_hold, worst over slow and fast corners | at least 0 ns | 0.070 ns | | stock flow |
+| logic_power at 96 MHz (stretch, printed) | none | 687 uW | typical | stock flow |
 
-The model rows and the model's agreement are newer than that CI run. They
-were run with `signoff sim` on single corners, and `doc/block_runs.md` lists
-their figures, the block runs that feed the model and the per-sample DNL of
-the trim bench. The model holds sndr (47.9 dB at ff_hot, the lowest), dnl
-(0.108 LSB at ff_hot, the highest) and missing_codes (none) at all five
-corners, and the stretch row sndr_48 misses at ff_hot. The adc bench agreed
-with the model on all 16 held inputs at tt, where alone it was run.
+The adc bench also prints how many of the 16 held inputs leave their ideal code, which no row limits. It reads none at tt, ss_cold and ss_hot, one at ff_cold and two at ff_hot, each one code low near the middle of a 16-code interval. The cause is unequal coupling from joined sections to the P and N tops of isolated ones (`doc/failures/split-array-isolated-section-coupling.md`), which the model does not hold, so the model differs from the transistors on the same inputs. The power is 144.1 uW at ss_cold, 125.7 uW at ss_hot, 219.2 uW at ff_cold and 196.0 uW at ff_hot.
 
-The adc bench also prints how many of the 16 held inputs leave their ideal
-code, which no row limits. It reads none at tt, ss_cold and ss_hot, one at
-ff_cold and four at ff_hot, all near the middle of a 16-code interval and all
-one code low. The cause is unequal coupling from joined sections to the P and N
-tops of isolated ones, described in
-`doc/failures/split-array-isolated-section-coupling.md`. It is not repaired
-yet. The power at the other corners is 139.1 uW at ss_cold, 120.1 uW at ss_hot,
-212.0 uW at ff_cold and 190.1 uW at ff_hot, and the 120 MHz run draws
-176.9 uW at tt.
+The project adds rows of its own for the budgets of the plan, listed in the following table from the same run. Each row holds at every corner unless a corner is named.
 
-The project adds rows of its own for the budgets of the plan, listed in the
-following table from the same run. Each row holds at every corner unless a
-corner is named.
-
-| Row | Limit | Figure | Corner | Source | Status |
+| Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | comparator_decision, 1 mV of either sign | at most 3 ns | 2.30 ns | ss_hot (0.77 at ff_cold) | `comparator`, schematic | met |
 | comparator_wrong_decisions, history cases included | 0 | 0 | every corner | `comparator`, schematic | met |
@@ -78,50 +59,27 @@ corner is named.
 | bound_balance, bus Y against half the coarse node | at most 1 fF | 3.85 fF | ff_hot (3.59 at ff_cold) | `fine_node`, extracted array | unmet, best of three recorded attempts |
 | sampler_tau, one side with 500 Ohm source | at most 2.5 ns | 0.75 ns | ss_cold | `sampler`, schematic | met |
 | sampler_spread, signal-dependent part of tau | at most 0.2 ns | 0.255 ns | ss_cold | `sampler`, schematic | unmet, best of four recorded attempts |
-| phase_gen non-overlaps, six gaps | at least 0.1 ns | 0.112 ns worst | ff_cold | `phase`, schematic | met |
-| phase_gate_delay, buffer input to last tier-0 edge | at most 0.7 ns | 0.64 ns | ss_cold | `phase`, schematic | met |
-| phase_cycle2, two dependent non-overlaps | at most 0.6 ns | 0.55 ns | ss_hot (0.49 at ss_cold) | `phase`, schematic | met |
-| phase_equalize, end of the cycle-7 short before the edge | at least 2 ns | 4.81 ns | ss_cold | `phase`, schematic | met |
+| phase_gen non-overlaps, six gaps, the control window's width as skew | at least 0.1 ns | 0.121 ns | ff_cold | `phase`, schematic | met |
+| phase_gate_delay, buffer input to last tier-0 edge | at most 0.7 ns | 0.60 ns | ss_cold | `phase`, schematic | met |
+| phase_cycle2, two dependent non-overlaps | at most 0.6 ns | 0.48 ns | ss_cold (0.47 at ss_hot) | `phase`, schematic | met |
+| phase_equalize, end of the cycle-7 short before the edge | at least 2 ns | 4.74 ns | ss_cold | `phase`, schematic | met |
+| sample_dnl, model DNL of each trimmed sample | at most 0.5 LSB | 0.238 LSB | ss_cold, -40 C (0.177 at 85 C) | `trim`, model on extracted weights | met |
+| sample_missing_codes, the same samples | 0 | 0 | ss_cold, -40 and 85 C | `trim`, model on extracted weights | met |
+| sample_yield_mim, share within 0.5 LSB with each sample's own MIM draw (stretch) | at least 0.87 | 1 (30 of 30) | ss_cold, -40 and 85 C | `trim`, model | met |
 
-phase_gen was rebuilt with interlocks after that run
-(`doc/failures/phase-control-skew.md`), and the phase bench now holds the bit
-that must act first back by the width of the control window. Its rows were
-then run with `signoff sim` on the schematic at each corner. The six gaps hold
-0.121 ns or more (ff_cold), phase_gate_delay reads 0.60 ns and phase_cycle2
-0.48 ns (both at ss_cold), and `doc/attempts.md` section 9 lists every figure.
-
-The drawn array has its own configuration, `signoff/split_array.toml`, which
-passed in the same CI run. Its figures are listed in the following table.
+The drawn array has its own configuration, `signoff/split_array.toml`, which passed in the same CI run. Its figures are listed in the following table.
 
 | Item | Limit | Figure | Source |
 |---|---|---|---|
 | Magic and KLayout DRC | no error | no error | drawn array |
-| LVS against the split_array schematic | match | 147 devices and 75 ports match | drawn array |
-| section_ratio, worst coarse or fine weight against its multiple of the mean unit | at most 0.15 % | 0.078 % tt, 0.066 % ss_cold, 0.093 % ff_hot | `ratio`, extracted array |
-| Worst coupling from an isolated top node to a switching line | none | 83.7 aF (tn0 to vcm_g) | `ratio`, extracted array |
-| Coarse attenuation of the top node (array alone) | none | 0.571 tt, 0.617 ss_cold, 0.506 ff_hot | `ratio`, extracted array |
+| LVS against the split_array schematic | match | match | drawn array |
+| section_ratio, worst coarse or fine weight against its multiple of the mean unit | at most 0.15 % | 0.093 % (ff_hot) | `ratio`, extracted array |
 | Area of the drawn core | none | 12639 um2 | drawn array |
 
-Both planted faults were caught in the same run. `fault_layout` draws the
-lane of tn14 three times as long as that of its mirror image tn6 and moves
-section_ratio to 7.56 % at ff_hot. `fault_circuit` drew the pull-down of the phase
-generator's en delay at minimum length and moved phase_gap_samp_en to
--0.043 ns at ss_hot. For the interlocked phase_gen it ties the samp_gb sense of
-the drivers' enable to drv_en instead, which moves phase_gap_samp_en to between
--0.58 and -1.11 ns at the five corners in `signoff sim` runs on a patched copy. The crossings of the specification's ranges outside the
-locked corners were run by `make crossings` and are listed in
-`doc/crossings.md`. The review cases of the plan and the first converter, with
-the test or run that covers each, are in `doc/design_review.rst`, and the
-recorded design attempts in `doc/attempts.md`.
+The four planted faults were caught in the same run. `fault_layout` draws the lane of tn14 three times as long as that of its mirror image tn6 and moves section_ratio past 0.15 %. `fault_circuit` ties the samp_gb sense of the drivers' enable in phase_gen to drv_en, which moves phase_gap_samp_en to between -0.58 and -1.11 ns at the five corners. `fault_circuit_model` draws the sampler's nfet at L = 3.5 um instead of 0.35 um, which moves the model's sndr to 40.2 dB at ss_cold. `fault_logic` changes one entry of the fine selection table of `sar8_control`, which the logic bench catches.
 
-The production trim of the whole converter is `make trim`, described in
-`doc/trim.md`. The trimmed yield of fixed-seed mismatch samples at ss_cold
-is `make yield`, whose generated table is `doc/yield.md`. Neither is part of
-CI.
+The crossings of the specification's ranges outside the locked corners were run by `make crossings` and are listed in `doc/crossings.md`. The review cases of the plan and the first converter, with the test or run that covers each, are in `doc/design_review.rst`, and the recorded design attempts in `doc/attempts.md`. The production trim of the whole converter is `make trim` (`doc/trim.md`), and the trimmed yield of fixed-seed mismatch samples at ss_cold is `make yield` (`doc/yield.md`). Neither is part of CI.
 
-A row marked unmet or not built stands in `signoff/pending` with its reason,
-as do the rows that miss at the crossings, the model, the datasheet and the
-two planted faults still to come.
 
 ## 3 Layout
 
@@ -171,28 +129,31 @@ listed in `signoff/pending`.
 
 `.ci/run` installs the Debian packages it uses (make, tcl, tcllib), checks
 that the other tools are present, and calls `make test`. The CI run of commit
-f29064f took 26.8 minutes of wall time on this 8-core machine and 197 minutes
-of CPU time. The CPU time of each bench, measured by single runs of
-`signoff sim` on the same machine with no other load, is listed in the
-following table. The adc bench dominates, and the model that the next step
-adds to the adc and trim benches has about 3 minutes of the 30-minute
-budget left on this machine.
+7edad80 took 31.5 minutes of wall time on this 8-core machine and 206
+minutes of CPU time, over the 30 minutes that the plan budgets. The CPU time
+of each bench is listed in the following table, from single runs of
+`signoff sim` on the same machine during this work, some of them beside other
+runs. The adc bench dominates. With the interlocked phase_gen a conversion
+takes about 1.5 times the CPU time it took with the delay-chain phase_gen
+(28.6 against 18.9 CPU minutes at tt), and the cause has not been found, so
+CI misses its budget until the adc runs are made cheaper.
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| `adc` | 5 corners, 4 ngspice runs of 5 conversions each, then the block runs and the model | 16 to 21 min a corner, and about 0.4 min more for the block runs and the model (21.8 min in all at tt) |
-| `model` | 5 corners, block runs with the trim search, then the model | 0.6 to 0.8 min a corner |
-| `adc120` | tt | 15 min |
-| `trim` | ss_cold, 30 samples at -40 and 85 C | 19 min, and about 29 min with the per-sample DNL (27 to 32 s a run) |
-| `phase` | 5 corners, and 5 more for `fault_circuit` | 0.8 min a corner |
-| `sampler` | 5 corners | 0.8 min a corner |
-| `comparator` | 5 corners | 0.3 min a corner |
-| `fine_node` | 5 corners | 4 s a corner |
-| `signoff/split_array.toml` | DRC, LVS, extraction, `ratio` at 3 corners, `fault_layout` | 0.4 min in all |
+| `adc` | 5 corners, 2 ngspice runs of 8 held inputs each after a discarded conversion, then the block runs and the model | 28.6 min at tt with the interlocked phase_gen; 16.6 min at ss_cold and 24.4 min at ff_hot with the earlier phase_gen |
+| `adc120` | tt | not run alone since the interlocked phase_gen (15 min before) |
+| `model` | 5 corners, block runs with the trim search, then the model | 0.6 min a corner (34 s at tt) |
+| `trim` | ss_cold, 30 samples at -40 and 85 C, each with the per-sample DNL | about 25 min (100 s for 4 runs) |
+| `phase` | 5 corners, and 5 more for `fault_circuit` | 1.9 min at tt |
+| `sampler` | 5 corners | 0.8 min a corner (earlier run) |
+| `comparator` | 5 corners | 0.3 min a corner (earlier run) |
+| `fine_node` | 5 corners | 4 s a corner (earlier run) |
+| `logic`, `flow` | once each | about 3 min for the flow |
+| `signoff/split_array.toml` | DRC, LVS, extraction, `ratio` at 3 corners, `fault_layout` | 0.4 min in all (earlier run) |
 
-Every adc corner runs its four ngspice processes together, so the whole
-configuration waits for the slowest corner. In the CI run each adc corner
-took 21 to 22 minutes of wall time among the other jobs.
+Every adc corner runs its two ngspice processes together, and the faults run
+after the rows, so the configuration waits for the slowest adc corner and then
+for the faults.
 
 ## 5 Pins
 

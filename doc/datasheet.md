@@ -52,7 +52,58 @@ A conversion takes 12 cycles of `clk`, two of which sample, so the rate is 8 MS/
 
 ## 5 Performance
 
-PERFORMANCE
+Every figure of this section comes from `signoff run signoff/sar8.toml` within `make test`, run by `.ci/run` on a clean clone of commit 7edad80 with an empty home folder. The run ended SIGNOFF OPEN, with the three unmet rows of section 10 listed in `signoff/pending`. The converter rows are given at each corner in the following table. The adc rows come from transistors with the extracted array, the model rows from the model on the block runs of the same corner.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| codes_corners, worst code error on 16 held inputs (LSB) | at most 1 | 0 | 0 | 0 | 1 | 1 | adc, extracted |
+| power, analog blocks and reference (uW) | at most 300 at tt | 157.6 | 144.1 | 125.7 | 219.2 | 196.0 | adc, extracted |
+| model_agreement (LSB) | at most 1 | 0 | 0 | 0 | 1 | 1 | adc and model |
+| sndr (dB) | at least 46 | 48.31 | 48.51 | 48.29 | 48.24 | 47.89 | model |
+| dnl (LSB) | at most 0.5 | 0.077 | 0.068 | 0.073 | 0.083 | 0.108 | model, extracted weights |
+| missing_codes | 0 | 0 | 0 | 0 | 0 | 0 | model, extracted weights |
+
+The inputs off their code at ff_cold (one) and ff_hot (two) are each one code low near the middle of a 16-code interval, from unequal coupling of joined sections to the P and N tops of isolated ones (`doc/failures/split-array-isolated-section-coupling.md`). The model does not hold this coupling. The stretch rows read codes_120mhz 0 LSB at tt (10 MS/s with a 120 MHz clock) and sndr_48 47.89 dB at ff_hot, the one corner below 48 dB.
+
+The rows of the blocks are given in the following table, in ns unless a unit is named.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| comparator_decision, 1 mV of either sign | at most 3 | 1.40 | 1.78 | 2.30 | 0.77 | 1.18 | schematic |
+| comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| sampler_tau, 500 Ohm source | at most 2.5 | 0.66 | 0.75 | 0.74 | 0.61 | 0.60 | schematic |
+| sampler_spread | at most 0.2 | | 0.255 | | | | schematic |
+| fine_node_capacitance (fF) | at most 32 | 40.9 | 41.9 | 42.9 | 38.7 | 40.0 | extracted |
+| bound_balance (fF) | at most 1 | 3.62 | 3.80 | 3.74 | 3.59 | 3.85 | extracted |
+| phase_gap_vcm_samp | at least 0.1 | 0.172 | 0.232 | 0.236 | 0.130 | 0.140 | schematic |
+| phase_gap_samp_en | at least 0.1 | 0.164 | 0.247 | 0.232 | 0.121 | 0.129 | schematic |
+| phase_gap_en_sec | at least 0.1 | 0.337 | 0.516 | 0.490 | 0.246 | 0.261 | schematic |
+| phase_gap_sec_samp | at least 0.1 | 0.413 | 0.587 | 0.583 | 0.305 | 0.338 | schematic |
+| phase_gap_s_data | at least 0.1 | 0.333 | 0.538 | 0.516 | 0.228 | 0.240 | schematic |
+| phase_gap_sec_s | at least 0.1 | 0.550 | 0.837 | 0.799 | 0.394 | 0.423 | schematic |
+| phase_gate_delay | at most 0.7 | 0.41 | 0.60 | 0.56 | 0.31 | 0.34 | schematic |
+| phase_cycle2 | at most 0.6 | | 0.48 | 0.47 | | | schematic |
+| phase_equalize | at least 2 | 4.90 | 4.74 | 4.78 | 4.97 | 4.96 | schematic |
+
+The phase gaps are read with the control window's width (1.55 ns) applied as adverse skew to the bit that must act first. The rows held at one condition are listed in the following table.
+
+| Row | Limit | Figure | Condition | Source |
+|---|---|---|---|---|
+| codes_typical | at most 1 LSB | 0 LSB | tt | adc, extracted |
+| comparator_delay | at most 3 ns | 1.78 ns | ss_cold | schematic |
+| trim_offset, 30 samples | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold, trimmed at 1.8 V and 27 C | schematic |
+| pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | schematic |
+| sample_dnl, 30 trimmed samples | at most 0.5 LSB | 0.238 LSB (-40 C), 0.177 LSB (85 C) | ss_cold | model on extracted weights |
+| sample_missing_codes | 0 | 0 | ss_cold, -40 and 85 C | model on extracted weights |
+| sample_yield_mim (stretch) | at least 0.87 | 1.0 (30 of 30 at each temperature) | ss_cold | model with each sample's MIM draw |
+| logic_bench, failed checks | 0 | 0 | every code and seeded inputs | RTL with the model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | Icarus |
+| flow_violations | 0 | 0 | | stock flow, sky130hd |
+| flow_setup | at least 0 ns | 0.11 ns | slow and fast corners, 5 % derate | stock flow |
+| flow_hold | at least 0 ns | 0.070 ns | slow and fast corners, 5 % derate | stock flow |
+| logic_power (printed) | none | 687 uW | typical, 96 MHz | stock flow |
+
+The drawn array passes DRC, LVS and its own ratio row (0.093 % worst against 0.15 %, ff_hot) in `signoff/split_array.toml` in the same run.
 
 ## 6 Offset trim
 
@@ -68,11 +119,24 @@ The locked rows dnl and missing_codes are judged on the extracted capacitor rati
 
 The trimmed samples of the whole converter are converted by `make yield` at ss, 1.62 V, -40 C, each trimmed at 1.8 V and 27 C on its own process. The run on commit 788ac9c trimmed and converted 8 of 9 fixed-seed samples, each within 1 LSB on the 16 held inputs, and its generated table is `doc/yield.md`. Sample 5 failed in its trim because one of its 38 decisions stopped early inside ngspice (`doc/trim.md` section 5), so it has no conversion.
 
-The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
+The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.238 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C. The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
 
 ## 8 Power
 
-POWER
+The power of the analog blocks and the reference at 8 MS/s is given in the following table, from the adc bench (transistors, extracted array) in the CI run of section 5.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Analog supply and reference (uW) | 157.6 | 144.1 | 125.7 | 219.2 | 196.0 |
+
+The power by block at tt is given in the following table. The split between the analog supply and the reference comes from the charge of each source in a single adc run at tt (`signoff sim signoff/sar8.toml adc --corner tt` on the circuits of commit bef29f7, which match those of the CI run). phase_gen is measured on its own supply in the phase bench, whose control pattern is the bench's and not a conversion, so it is an estimate of its share. The logic is reported by the stock flow at its typical corner.
+
+| Block | Power at tt (uW) | Source |
+|---|---|---|
+| Analog supply: phase_gen, comparator, switch gates | 131.1 | adc bench, extracted array |
+| of which phase_gen with its gate loads | about 107 | phase bench, schematic |
+| Reference: plate drivers and vcm_divider | 26.5 | adc bench, extracted array |
+| Control logic, sar8_control at 96 MHz | 687 | stock flow, typical |
 
 ## 9 Curves
 
@@ -94,4 +158,14 @@ The layout of the split arrays of both sides is drawn by `layout/split_array.tcl
 
 Every row that is not met stands in `signoff/pending` with its reason and best figure.
 
-OPEN
+The open rows are listed in the following table, each with its best figure and the attempts recorded in `doc/attempts.md`.
+
+| Row | Limit | Best figure | Attempts |
+|---|---|---|---|
+| fine_node_capacitance | at most 32 fF | 42.9 fF at ss_hot, extracted array | ten drawn attempts (section 5) |
+| bound_balance | at most 1 fF | 3.85 fF at ff_hot, extracted array | three layout attempts (section 8) |
+| sampler_spread | at most 0.2 ns | 0.255 ns at ss_cold, schematic | four sizing attempts (section 2) |
+
+The same three rows also miss at the crossings outside the locked corners (`doc/crossings.md`). The stretch row sndr_48 misses at ff_hot by 0.11 dB.
+
+Two orders of phase_gen are not decided by its interlocks alone. A section bit that leaves the logic more than 68 ps (ff_cold) to 139 ps (ss_cold) ahead of samp, vcm_on, short_on and rep_on in cycle 0 would join its section before the drivers turn off, and the phase bench does not apply that pattern (`doc/failures/phase-control-skew.md`).
