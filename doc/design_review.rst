@@ -90,8 +90,8 @@ The following table lists each failing case with its severity and cover.
      - minor
      - Both switches mirrored on Y, clocked replica held in reset during the
        bound step.
-     - ``adc`` inputs either side of coarse boundaries (now); model dnl row
-       (later).
+     - ``adc`` inputs either side of coarse boundaries and the model's dnl
+       row, which holds bus Y and the replica from block runs (now).
    * - R9
      - Sampling switches closing before the sections reconnect drive a section
        with its bottom plate at vref to about -0.6 V.
@@ -116,19 +116,21 @@ The following table lists each failing case with its severity and cover.
      - minor
      - d_cosim delay at the slow register's clock-to-output and mux, flow input
        arriving 9 ns after the edge.
-     - ``adc`` at ss_cold (now); flow_setup (later).
+     - ``adc`` at ss_cold with the control window's maximum as the d_cosim
+       delay, and flow_setup with decision arriving 9 ns after the edge (now).
    * - R13
      - A trim step and range fixed at one corner cannot both hold across
        process.
      - minor
      - Range given at the slow corner and step at the fast one.
-     - ``trim`` bench strength figures (now); trim make target (later).
+     - ``trim`` bench strength figures and ``make trim`` (``doc/trim.md``),
+       run at tt and at ss on yield samples (now). Not run at a fast corner.
    * - R14
      - A 1.85 um MIM unit is below the generator's minimum, and 1-unit sections
        cannot be common-centroid.
      - minor
      - 16 fF units of 2.68 um, 1-unit sections at the array's centre.
-     - split_array DRC and LVS (later).
+     - split_array DRC and LVS in ``signoff/split_array.toml`` (now).
    * - R15
      - The 1.2 ns control line left 0.45 ns for the phase generator.
      - minor
@@ -150,14 +152,20 @@ The following table lists each failing case with its severity and cover.
      - serious
      - The gated DNL must use the worst post-trim offset from the trim bench
        and capacitor mismatch.
-     - Model dnl row (later, listed in ``signoff/pending``).
+     - Rows sample_dnl and sample_missing_codes of the ``trim`` bench, each
+       sample's model DNL at its own trimmed offset, and the stretch row
+       sample_yield_mim with its own MIM draw (now). The model bench also
+       prints the DNL with 4 mV of either sign, 0.41 to 0.52 LSB over the
+       corners, which no row judges.
    * - S3
      - No row bounds the control logic's clock-to-output, on which DAC settling
        depends. An extra 1 ns of routed clock tree breaks b1 at ss_cold.
      - serious
      - Constrain clock-to-output in the flow and use the routed delay in the
        d_cosim bench.
-     - flow_setup with output constraints (later, listed).
+     - The control window of ``benches/control_window.inc``, held by the
+       stock flow under flow_setup and flow_hold and taken by the adc decks
+       (now).
    * - V1
      - At ss, 1.62 V, 85 C the tail bias falls to about 0.6 of typical and the
        comparator decides 1 mV in 2.95 ns, at the edge of the 3 ns budget. No

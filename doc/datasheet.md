@@ -119,7 +119,7 @@ The locked rows dnl and missing_codes are judged on the extracted capacitor rati
 
 The trimmed samples of the whole converter are converted by `make yield` at ss, 1.62 V, -40 C, each trimmed at 1.8 V and 27 C on its own process. The run on commit 788ac9c trimmed and converted 8 of 9 fixed-seed samples, each within 1 LSB on the 16 held inputs, and its generated table is `doc/yield.md`. Sample 5 failed in its trim because one of its 38 decisions stopped early inside ngspice (`doc/trim.md` section 5), so it has no conversion.
 
-The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.238 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C. The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
+The model bench also prints the DNL with a residual offset of 4 mV, the trim row's limit, of either sign: 0.462 LSB at tt, 0.406 at ss_cold, 0.411 at ss_hot, 0.522 at ff_cold and 0.519 at ff_hot, so a part left at the limit of the trim would exceed 0.5 LSB at the fast corners. No row judges this figure. The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.238 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C. The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
 
 ## 8 Power
 
