@@ -233,6 +233,26 @@ proc model::worst {values} {
     return $worst
 }
 
+# DFT of a record less its mean
+proc model::centred_dft {codes} {
+    if {[llength $codes] == 0} {
+        error "empty record"
+    }
+    set mean 0.0
+    foreach code $codes {
+        if {![string is double -strict $code]} {
+            error "code is not a number: '$code'"
+        }
+        set mean [expr {$mean + $code}]
+    }
+    set mean [expr {$mean / [llength $codes]}]
+    set centred {}
+    foreach code $codes {
+        lappend centred [expr {$code - $mean}]
+    }
+    return [math::fourier::dft $centred]
+}
+
 # Signal to noise and distortion of a coherent record: the power of the
 # tone's bin against every other bin but DC.
 proc model::sndr {codes periods} {
@@ -243,19 +263,7 @@ proc model::sndr {codes periods} {
     if {$periods < 1 || $periods >= $count / 2} {
         error "tone bin $periods outside the record's band"
     }
-    set mean 0.0
-    foreach code $codes {
-        if {![string is double -strict $code]} {
-            error "code is not a number: '$code'"
-        }
-        set mean [expr {$mean + $code}]
-    }
-    set mean [expr {$mean / $count}]
-    set centred {}
-    foreach code $codes {
-        lappend centred [expr {$code - $mean}]
-    }
-    set spectrum [math::fourier::dft $centred]
+    set spectrum [centred_dft $codes]
 
     set signal 0.0
     set rest 0.0

@@ -5,6 +5,7 @@
 package require math::fourier
 package require csv
 source [file join [file dirname [info script]] trim_search.tcl]
+source [file join [file dirname [info script]] model_measure.tcl]
 
 namespace eval plots {}
 
@@ -180,19 +181,12 @@ proc plots::spectrum {codes full_scale {floor -200}} {
     if {![is_number $full_scale] || $full_scale <= 0} {
         error "full scale '$full_scale' is not a positive number"
     }
-    set mean 0.0
     foreach code $codes {
         if {![is_number $code]} {
             error "code is not a number: '$code'"
         }
-        set mean [expr {$mean + $code}]
     }
-    set mean [expr {$mean / $count}]
-    set centred {}
-    foreach code $codes {
-        lappend centred [expr {$code - $mean}]
-    }
-    set transform [math::fourier::dft $centred]
+    set transform [model::centred_dft $codes]
 
     set reference [expr {$full_scale * $full_scale / 2.0}]
     set half [expr {$count / 2}]

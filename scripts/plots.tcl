@@ -90,22 +90,20 @@ foreach {name mine} [list sndr_db $sndr dnl_lsb $dnl_worst inl_lsb $inl_worst \
     }
 }
 
-set rows {}
-set code 1
-foreach value [dict get $linearity dnl] {
-    lappend rows [list $code [format %.5f $value]]
-    incr code
+proc write_codes {name values} {
+    set rows {}
+    set code 1
+    foreach value $values {
+        lappend rows [list $code [format %.5f $value]]
+        incr code
+    }
+    write_data $name $rows
 }
-write_data dnl.dat $rows
+
+write_codes dnl.dat [dict get $linearity dnl]
 
 # INL at each edge, given at the code above the edge
-set rows {}
-set code 1
-foreach value [dict get $linearity inl] {
-    lappend rows [list $code [format %.5f $value]]
-    incr code
-}
-write_data inl.dat $rows
+write_codes inl.dat [dict get $linearity inl]
 
 set bin_mhz [expr {1e-6 / ($model::points * $conversion_s)}]
 set rows {}
