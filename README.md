@@ -145,11 +145,11 @@ CI misses its budget until the adc runs are made cheaper.
 | `model` | 5 corners, block runs with the trim search, then the model | 0.6 min a corner (34 s at tt) |
 | `trim` | ss_cold, 30 samples at -40 and 85 C, each with the per-sample DNL | about 25 min (100 s for 4 runs) |
 | `phase` | 5 corners, and 5 more for `fault_circuit` | 1.9 min at tt |
-| `sampler` | 5 corners | 0.8 min a corner (earlier run) |
-| `comparator` | 5 corners | 0.3 min a corner (earlier run) |
-| `fine_node` | 5 corners | 4 s a corner (earlier run) |
+| `sampler` | 5 corners | 0.8 min a corner (single unloaded run, measured for the CI of f29064f) |
+| `comparator` | 5 corners | 0.3 min a corner (single unloaded run, measured for the CI of f29064f) |
+| `fine_node` | 5 corners | 4 s a corner (single unloaded run, measured for the CI of f29064f) |
 | `logic`, `flow` | once each | about 3 min for the flow |
-| `signoff/split_array.toml` | DRC, LVS, extraction, `ratio` at 3 corners, `fault_layout` | 0.4 min in all (earlier run) |
+| `signoff/split_array.toml` | DRC, LVS, extraction, `ratio` at 3 corners, `fault_layout` | 0.4 min in all (single unloaded run, measured for the CI of f29064f) |
 
 Every adc corner runs its two ngspice processes together, and the faults run
 after the rows, so the configuration waits for the slowest adc corner and then

@@ -129,7 +129,7 @@ The power of the analog blocks and the reference at 8 MS/s is given in the follo
 |---|---|---|---|---|---|
 | Analog supply and reference (uW) | 157.6 | 144.1 | 125.7 | 219.2 | 196.0 |
 
-The power by block at tt is given in the following table. The split between the analog supply and the reference comes from the charge of each source in a single adc run at tt (`signoff sim signoff/sar8.toml adc --corner tt` on the circuits of commit bef29f7, which match those of the CI run). phase_gen is measured on its own supply in the phase bench, whose control pattern is the bench's and not a conversion, so it is an estimate of its share. The logic is reported by the stock flow at its typical corner.
+The power by block at tt is given in the following table. The split between the analog supply and the reference comes from the charge of each source in a single adc run at tt (`signoff sim signoff/sar8.toml adc --corner tt` on the circuits of commit bef29f7, which match those of the CI run). phase_gen is measured on its own supply in the phase bench at tt of the same CI run (106.9 uW, schematic with estimated loads), whose control pattern is the bench's and not a conversion, so it is an estimate of its share. The logic is reported by the stock flow at its typical corner.
 
 | Block | Power at tt (uW) | Source |
 |---|---|---|
