@@ -35,9 +35,9 @@ The following table gives each locked row with its limit and its worst figure ov
 | comparator_delay, 1 mV of either sign | at most 3 ns | 1.78 ns | ss_cold | `comparator`, schematic |
 | trim_offset, 30 samples after trim | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold | `trim`, schematic |
 | pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | `trim`, schematic |
-| sndr, -1 dBFS tone near 3.9 MHz | at least 46 dB | 47.89 dB | ff_hot (48.51 at ss_cold) | model |
-| sndr_48 (stretch) | at least 48 dB | 47.89 dB | ff_hot | model, missed at ff_hot only |
-| dnl | at most 0.5 LSB | 0.108 LSB | ff_hot | model, extracted weights |
+| sndr, -1 dBFS tone near 3.9 MHz | at least 46 dB | 47.89 dB | ff_hot (48.51 at ss_cold) | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
+| sndr_48 (stretch) | at least 48 dB | 47.89 dB | ff_hot | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12); missed at ff_hot only |
+| dnl | at most 0.5 LSB | 0.108 LSB | ff_hot | extracted weights, model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
 | missing_codes | 0 | 0 | every corner | model, extracted weights |
 | model_agreement, model against transistors on the 16 inputs | at most 1 LSB | 1 LSB | ff_cold, ff_hot (0 at tt, ss_cold, ss_hot) | `adc` and model |
 | logic_bench, failed checks over every code and seeded inputs | 0 | 0 | | `logic`, RTL and model |

@@ -59,11 +59,11 @@ Every figure of this section comes from `signoff run signoff/sar8.toml` within `
 | codes_corners, worst code error on 16 held inputs (LSB) | at most 1 | 0 | 0 | 0 | 1 | 1 | adc, extracted |
 | power, analog blocks and reference (uW) | at most 300 at tt | 157.6 | 144.1 | 125.7 | 219.2 | 196.0 | adc, extracted |
 | model_agreement (LSB) | at most 1 | 0 | 0 | 0 | 1 | 1 | adc and model |
-| sndr (dB) | at least 46 | 48.31 | 48.51 | 48.29 | 48.24 | 47.89 | model |
-| dnl (LSB) | at most 0.5 | 0.077 | 0.068 | 0.073 | 0.083 | 0.108 | model, extracted weights |
+| sndr (dB) | at least 46 | 48.31 | 48.51 | 48.29 | 48.24 | 47.89 | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
+| dnl (LSB) | at most 0.5 | 0.077 | 0.068 | 0.073 | 0.083 | 0.108 | extracted weights, model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
 | missing_codes | 0 | 0 | 0 | 0 | 0 | 0 | model, extracted weights |
 
-The inputs off their code at ff_cold (one) and ff_hot (two) are each one code low near the middle of a 16-code interval, from unequal coupling of joined sections to the P and N tops of isolated ones (`doc/failures/split-array-isolated-section-coupling.md`). The model does not hold this coupling. The stretch rows read codes_120mhz 0 LSB at tt (10 MS/s with a 120 MHz clock) and sndr_48 47.89 dB at ff_hot, the one corner below 48 dB.
+The inputs off their code at ff_cold (one) and ff_hot (two) are each one code low near the middle of a 16-code interval, from unequal coupling of joined sections to the P and N tops of isolated ones (`doc/failures/split-array-isolated-section-coupling.md`). The model does not hold this coupling. The stretch rows read codes_120mhz 0 LSB at tt (10 MS/s with a 120 MHz clock) and sndr_48 47.89 dB at ff_hot, the one corner below 48 dB (model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12)).
 
 The rows of the blocks are given in the following table, in ns unless a unit is named.
 
@@ -93,7 +93,7 @@ The phase gaps are read with the control window's width (1.55 ns) applied as adv
 | comparator_delay | at most 3 ns | 1.78 ns | ss_cold | schematic |
 | trim_offset, 30 samples | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold, trimmed at 1.8 V and 27 C | schematic |
 | pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | schematic |
-| sample_dnl, 30 trimmed samples | at most 0.5 LSB | 0.238 LSB (-40 C), 0.177 LSB (85 C) | ss_cold | model on extracted weights |
+| sample_dnl, 30 trimmed samples | at most 0.5 LSB | 0.238 LSB (-40 C), 0.177 LSB (85 C) | ss_cold | extracted weights, model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
 | sample_missing_codes | 0 | 0 | ss_cold, -40 and 85 C | model on extracted weights |
 | sample_yield_mim (stretch) | at least 0.87 | 1.0 (30 of 30 at each temperature) | ss_cold | model with each sample's MIM draw |
 | logic_bench, failed checks | 0 | 0 | every code and seeded inputs | RTL with the model |
@@ -119,7 +119,7 @@ The locked rows dnl and missing_codes are judged on the extracted capacitor rati
 
 The trimmed samples of the whole converter are converted by `make yield` at ss, 1.62 V, -40 C, each trimmed at 1.8 V and 27 C on its own process. The run on commit 788ac9c trimmed and converted 8 of 9 fixed-seed samples, each within 1 LSB on the 16 held inputs, and its generated table is `doc/yield.md`. Sample 5 failed in its trim because one of its 38 decisions stopped early inside ngspice (`doc/trim.md` section 5), so it has no conversion.
 
-The model bench also prints the DNL with a residual offset of 4 mV, the trim row's limit, of either sign: 0.462 LSB at tt, 0.406 at ss_cold, 0.411 at ss_hot, 0.522 at ff_cold and 0.519 at ff_hot, so a part left at the limit of the trim would exceed 0.5 LSB at the fast corners. No row judges this figure. The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.238 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C. The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
+The model bench also prints the DNL with a residual offset of 4 mV, the trim row's limit, of either sign: 0.462 LSB at tt, 0.406 at ss_cold, 0.411 at ss_hot, 0.522 at ff_cold and 0.519 at ff_hot (model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12)), so a part left at the limit of the trim would exceed 0.5 LSB at the fast corners. No row judges this figure. The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.238 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C (model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12)). The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
 
 ## 8 Power
 
@@ -140,7 +140,7 @@ The power by block at tt is given in the following table. The split between the 
 
 ## 9 Curves
 
-The curves below are made by `make plots` (`scripts/plots.tcl`, gnuplot driven from Tcl), which names the runs behind each in the generated `doc/plots/README.md`. The DNL, INL and spectrum come from the model at tt with the parameters of the model bench's block runs (extracted array, other cells from their schematics). The offsets and the decision times come from the comparator's schematic.
+The curves below are made by `make plots` (`scripts/plots.tcl`, gnuplot driven from Tcl), which names the runs behind each in the generated `doc/plots/README.md`. The DNL, INL and spectrum come from the model at tt with the parameters of the model bench's block runs (extracted array, other cells from their schematics), model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12). The offsets and the decision times come from the comparator's schematic.
 
 ![DNL](plots/dnl.png)
 
@@ -167,5 +167,7 @@ The open rows are listed in the following table, each with its best figure and t
 | sampler_spread | at most 0.2 ns | 0.255 ns at ss_cold, schematic | four sizing attempts (section 2) |
 
 The same three rows also miss at the crossings outside the locked corners (`doc/crossings.md`). The stretch row sndr_48 misses at ff_hot by 0.11 dB.
+
+The transistor converter fails the DNL limit at ff_cold. There code 12 is narrower than half an LSB, because the top plates of neighbouring sections couple in the drawn array and the fine phase moves the levels held by isolated sections. The model leaves this coupling out, so its DNL, INL and SNDR figures in this datasheet are those of a converter without it, and no bench of the project yet measures the widths of single codes on transistors.
 
 Two orders of phase_gen are not decided by its interlocks alone. A section bit that leaves the logic more than 68 ps (ff_cold) to 139 ps (ss_cold) ahead of samp, vcm_on, short_on and rep_on in cycle 0 would join its section before the drivers turn off, and the phase bench does not apply that pattern (`doc/failures/phase-control-skew.md`).

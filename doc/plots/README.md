@@ -8,9 +8,9 @@ The plots are listed in the following table.
 
 | File | Curve | Corner | Source | Run | Figures |
 |---|---|---|---|---|---|
-| `dnl.png` | DNL of every inner code, without noise | tt | model | model | worst 0.0774 LSB, 0 missing codes |
-| `inl.png` | INL at every code edge, without noise | tt | model | model | worst 0.0970 LSB |
-| `spectrum.png` | spectrum of a -1 dBFS tone at 3.902 MHz, 8192-point coherent record, noise on | tt | model | model | SNDR 48.308 dB |
+| `dnl.png` | DNL of every inner code, without noise | tt | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) | model | worst 0.0774 LSB, 0 missing codes |
+| `inl.png` | INL at every code edge, without noise | tt | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) | model | worst 0.0970 LSB |
+| `spectrum.png` | spectrum of a -1 dBFS tone at 3.902 MHz, 8192-point coherent record, noise on | tt | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) | model | SNDR 48.308 dB |
 | `offset.png` | comparator offset of each mismatch sample at code 16 and at its trim code, trimmed at 1.8 V and 27 C | ss_cold at -40 C | schematic | trim | worst 16.234 mV before and 2.234 mV after trim |
 | `decision.png` | comparator decision time for 1 mV of either sign | tt, ss_cold, ss_hot, ff_cold, ff_hot | schematic | comparator_* | worst 2.29564 ns at ss_hot |
 
