@@ -47,8 +47,16 @@ puts "missing_codes_offset_minus4 = [dict get $minus missing_codes]"
 puts "comparator noise: [dict get $parameters noise_uv] uV rms at the input, an estimate from .noise\
     over an integration time of [dict get $block_figures integration_ns] ns"
 dict for {name value} $block_figures {
-    puts "$name = $value"
+    if {[string is double -strict $value]} {
+        puts "$name = $value"
+    } else {
+        puts "$name: $value"
+    }
 }
+
+# the capacitance matrix stays in the parameter file
 dict for {name value} $parameters {
-    puts "$name = $value"
+    if {[llength $name] == 1} {
+        puts "$name = $value"
+    }
 }

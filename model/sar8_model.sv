@@ -28,12 +28,16 @@ module sar8_model (
     localparam real FEMTO     = 1.0e-15;
     localparam int  SECTIONS  = 16;
     localparam int  POINTS    = 16;
+    localparam int  SCALARS   = 10;
 
-    // Bus nodes: X, Y and the replica input of side P, then of side N
-    localparam int  X         = 0;
-    localparam int  Y         = 1;
-    localparam int  REPLICA   = 2;
-    localparam int  BUSES     = 6;
+    // Nodes: tops of side P, tops of side N, buses X and Y of side P, of
+    // side N, then the replica inputs. The first FLOATING come from the
+    // capacitance matrix, the replica inputs from crep alone.
+    localparam int  BUS       = 2 * SECTIONS;
+    localparam int  REPLICA   = BUS + 4;
+    localparam int  FLOATING  = REPLICA;
+    localparam int  NODES     = REPLICA + 2;
+    localparam int  BOTTOMS   = 2 * SECTIONS;
 
     // ------------------------------------------------------------------------
     // Parameters, read from the file at start
@@ -42,10 +46,6 @@ module sar8_model (
     real vref;
     real vcm;
     real temp;
-    real cc      [0:1][0:SECTIONS-1];
-    real cf      [0:1][0:SECTIONS-1];
-    real cx      [0:1];
-    real cy      [0:1];
     real crep    [0:1];
     real offset;
     real noise;
@@ -55,11 +55,15 @@ module sar8_model (
     real table_v [0:POINTS-1];
     real table_t [0:POINTS-1];
 
+    // Maxwell matrix of the nodes in F, with the couplings negative, and
+    // the coupling of each node to each bottom plate
+    real maxwell [0:NODES-1][0:NODES-1];
+    real plate   [0:NODES-1][0:BOTTOMS-1];
+
     int  seed      = 1;
     bit  noisy     = 1;
     bit  loaded    = 0;
 
-    // names and values in file order, checked against the list of names
     task fail(input string message);
         $display("ERROR: sar8_model: %s", message);
         $finish(2);
@@ -74,12 +78,12 @@ module sar8_model (
     endfunction
 
     // Value of the one or two decimal digits that end a name after a
-    // prefix of the given length, or -1
+    // prefix of the given length, or -1. A leading zero is refused.
     function int digits(input string name, input int from);
         int count;
         count  = name.len() - from;
         digits = 0;
-        if (count < 1 || count > 2)
+        if (count < 1 || count > 2 || (count == 2 && name[from] == "0"))
             return -1;
         for (int i = from; i < name.len(); i++) begin
             if (name[i] < "0" || name[i] > "9")
@@ -88,38 +92,70 @@ module sar8_model (
         end
     endfunction
 
-    // Index of a name KIND_pK or KIND_nK (side 0 for P), or -1
-    function int side_index(input string name, input string kind);
-        int value;
-        side_index = -1;
-        if (!starts(name, kind) || name.len() < kind.len() + 3 || name[kind.len()] != "_")
-            return -1;
-        value = digits(name, kind.len() + 2);
-        if (value < 0 || value >= SECTIONS)
-            return -1;
-        if (name[kind.len() + 1] == "p")
-            side_index = value;
-        else if (name[kind.len() + 1] == "n")
-            side_index = SECTIONS + value;
+    // Section number after a two-letter prefix, or -1
+    function int section_of(input string name, input string prefix);
+        section_of = -1;
+        if (starts(name, prefix))
+            section_of = digits(name, 2);
+        if (section_of >= SECTIONS)
+            section_of = -1;
+    endfunction
+
+    // Node of a top or bus name (tp3, tn12, x_p, y_n), or -1
+    function int node_index(input string name);
+        int k;
+        node_index = -1;
+        if (name == "x_p")      node_index = BUS;
+        else if (name == "y_p") node_index = BUS + 1;
+        else if (name == "x_n") node_index = BUS + 2;
+        else if (name == "y_n") node_index = BUS + 3;
+        k = section_of(name, "tp");
+        if (k >= 0)
+            node_index = k;
+        k = section_of(name, "tn");
+        if (k >= 0)
+            node_index = SECTIONS + k;
+    endfunction
+
+    // Bottom plate of a name bp3 or bn12, or -1
+    function int bottom_index(input string name);
+        int k;
+        bottom_index = -1;
+        k = section_of(name, "bp");
+        if (k >= 0)
+            bottom_index = k;
+        k = section_of(name, "bn");
+        if (k >= 0)
+            bottom_index = SECTIONS + k;
+    endfunction
+
+    function string node_name(input int index);
+        if (index < SECTIONS)
+            return $sformatf("tp%0d", index);
+        if (index < BUS)
+            return $sformatf("tn%0d", index - SECTIONS);
+        case (index)
+            BUS:     return "x_p";
+            BUS + 1: return "y_p";
+            BUS + 2: return "x_n";
+            BUS + 3: return "y_n";
+        endcase
+        return $sformatf("replica %0d", index - REPLICA);
     endfunction
 
     // Place of a scalar name in the list of scalars, or -1
     function int scalar_index(input string name);
         scalar_index = -1;
-        if (name == "vref")             scalar_index = 0;
-        else if (name == "vcm")         scalar_index = 1;
-        else if (name == "temp")        scalar_index = 2;
-        else if (name == "cx_p")        scalar_index = 3;
-        else if (name == "cx_n")        scalar_index = 4;
-        else if (name == "cy_p")        scalar_index = 5;
-        else if (name == "cy_n")        scalar_index = 6;
-        else if (name == "crep_p")      scalar_index = 7;
-        else if (name == "crep_n")      scalar_index = 8;
-        else if (name == "offset_mv")   scalar_index = 9;
-        else if (name == "noise_uv")    scalar_index = 10;
-        else if (name == "delay_ns")    scalar_index = 11;
-        else if (name == "clock_delay_ns") scalar_index = 12;
-        else if (name == "sampler_points") scalar_index = 13;
+        if (name == "vref")                scalar_index = 0;
+        else if (name == "vcm")            scalar_index = 1;
+        else if (name == "temp")           scalar_index = 2;
+        else if (name == "crep_p")         scalar_index = 3;
+        else if (name == "crep_n")         scalar_index = 4;
+        else if (name == "offset_mv")      scalar_index = 5;
+        else if (name == "noise_uv")       scalar_index = 6;
+        else if (name == "delay_ns")       scalar_index = 7;
+        else if (name == "clock_delay_ns") scalar_index = 8;
+        else if (name == "sampler_points") scalar_index = 9;
     endfunction
 
     // Index of a sampler table name KINDi, or -1
@@ -132,116 +168,22 @@ module sar8_model (
             table_index = -1;
     endfunction
 
-    task load(input string path);
-        int    file;
-        int    count;
-        int    index;
-        string line;
-        string name;
-        string tail;
-        real   value;
-        int    seen_scalar [0:13];
-        int    seen_cc [0:1][0:SECTIONS-1];
-        int    seen_cf [0:1][0:SECTIONS-1];
-        int    seen_v  [0:POINTS-1];
-        int    seen_t  [0:POINTS-1];
-
-        foreach (seen_cc[s, k]) begin
-            seen_cc[s][k] = 0;
-            seen_cf[s][k] = 0;
+    // Blanks are compared by code, since Icarus reads the escaped
+    // characters of a literal differently.
+    function int word_count(input string text);
+        bit  in_word;
+        bit  blank;
+        byte character;
+        in_word    = 0;
+        word_count = 0;
+        for (int i = 0; i < text.len(); i++) begin
+            character = text[i];
+            blank     = character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+            if (!blank && !in_word)
+                word_count++;
+            in_word = !blank;
         end
-        foreach (seen_scalar[i])
-            seen_scalar[i] = 0;
-        foreach (seen_v[i]) begin
-            seen_v[i] = 0;
-            seen_t[i] = 0;
-        end
-
-        file = $fopen(path, "r");
-        if (file == 0)
-            fail({"cannot open parameter file ", path});
-
-        while ($fgets(line, file)) begin
-            count = $sscanf(line, "%s %s", name, tail);
-            if (count < 1 || name.len() == 0 || name[0] == "#")
-                continue;
-            if (count < 2 || $sscanf(tail, "%f", value) != 1 || !is_number(tail))
-                fail({"no number for ", name});
-            index = side_index(name, "cc");
-            if (index >= 0) begin
-                cc[index / SECTIONS][index % SECTIONS] = value * FEMTO;
-                seen_cc[index / SECTIONS][index % SECTIONS]++;
-                continue;
-            end
-            index = side_index(name, "cf");
-            if (index >= 0) begin
-                cf[index / SECTIONS][index % SECTIONS] = value * FEMTO;
-                seen_cf[index / SECTIONS][index % SECTIONS]++;
-                continue;
-            end
-            index = table_index(name, "sampler_v_");
-            if (index >= 0) begin
-                table_v[index] = value;
-                seen_v[index]++;
-                continue;
-            end
-            index = table_index(name, "sampler_tau_");
-            if (index >= 0) begin
-                table_t[index] = value * 1.0e-9;
-                seen_t[index]++;
-                continue;
-            end
-
-            index = scalar_index(name);
-            if (index < 0)
-                fail({"unknown parameter ", name});
-            if (seen_scalar[index] > 0)
-                fail({"parameter given twice: ", name});
-            seen_scalar[index]++;
-            case (index)
-                0:  vref        = value;
-                1:  vcm         = value;
-                2:  temp        = value;
-                3:  cx[0]       = value * FEMTO;
-                4:  cx[1]       = value * FEMTO;
-                5:  cy[0]       = value * FEMTO;
-                6:  cy[1]       = value * FEMTO;
-                7:  crep[0]     = value * FEMTO;
-                8:  crep[1]     = value * FEMTO;
-                9:  offset      = value * 1.0e-3;
-                10: noise       = value * 1.0e-6;
-                11: delay       = value;
-                12: clock_delay = value;
-                13: points      = $rtoi(value);
-            endcase
-        end
-        $fclose(file);
-
-        foreach (seen_cc[s, k])
-            if (seen_cc[s][k] != 1 || seen_cf[s][k] != 1)
-                fail($sformatf("weights of section %0d side %0d missing or repeated", k, s));
-        foreach (seen_scalar[i])
-            if (seen_scalar[i] != 1)
-                fail($sformatf("scalar parameter %0d of the list is missing", i));
-        if (points < 2 || points > POINTS)
-            fail($sformatf("sampler_points %0d out of 2 to %0d", points, POINTS));
-        for (int i = 0; i < POINTS; i++) begin
-            if ((i < points) != (seen_v[i] == 1 && seen_t[i] == 1) || seen_v[i] > 1 || seen_t[i] > 1)
-                fail($sformatf("sampler point %0d missing, repeated or beyond sampler_points", i));
-            if (i > 0 && i < points && table_v[i] <= table_v[i - 1])
-                fail("sampler voltages do not rise");
-        end
-        for (int s = 0; s < 2; s++) begin
-            for (int k = 0; k < SECTIONS; k++)
-                if (cc[s][k] <= 0.0 || cf[s][k] < cc[s][k])
-                    fail($sformatf("section %0d side %0d: coarse weight above fine weight or not positive", k, s));
-            if (cx[s] < 0.0 || cy[s] < 0.0 || crep[s] < 0.0)
-                fail("negative bus capacitance");
-        end
-        if (temp < -273.0 || delay < 0.0 || clock_delay < 0.0 || noise < 0.0)
-            fail("temperature, delay or noise out of range");
-        loaded = 1;
-    endtask
+    endfunction
 
     function bit is_number(input string text);
         bit digit;
@@ -255,6 +197,216 @@ module sar8_model (
         end
         is_number = is_number && digit;
     endfunction
+
+    // ------------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------------
+
+    // Lines are "NAME VALUE", "self NODE fF" or "couple NODE OTHER fF", the
+    // other end a node or a bottom plate. Every entry must be given once.
+    int seen_scalar [0:SCALARS-1];
+    int seen_v      [0:POINTS-1];
+    int seen_t      [0:POINTS-1];
+    int seen_self   [0:FLOATING-1];
+    int seen_pair   [0:FLOATING-1][0:FLOATING-1];
+    int seen_plate  [0:FLOATING-1][0:BOTTOMS-1];
+    int links       [0:NODES-1];
+    int linked      [0:NODES-1][0:NODES-1];
+    int plates      [0:NODES-1];
+    int plated      [0:NODES-1][0:BOTTOMS-1];
+
+    task load(input string path);
+        int    file;
+        int    count;
+        int    index;
+        int    first;
+        int    second;
+        string line;
+        string name;
+        string first_word;
+        string second_word;
+        string third_word;
+        real   value;
+        real   sum;
+
+        foreach (seen_scalar[i])
+            seen_scalar[i] = 0;
+        for (int i = 0; i < POINTS; i++) begin
+            seen_v[i] = 0;
+            seen_t[i] = 0;
+        end
+        for (int i = 0; i < NODES; i++) begin
+            for (int j = 0; j < NODES; j++)
+                maxwell[i][j] = 0.0;
+            for (int b = 0; b < BOTTOMS; b++)
+                plate[i][b] = 0.0;
+        end
+        for (int i = 0; i < FLOATING; i++) begin
+            seen_self[i] = 0;
+            for (int j = 0; j < FLOATING; j++)
+                seen_pair[i][j] = 0;
+            for (int b = 0; b < BOTTOMS; b++)
+                seen_plate[i][b] = 0;
+        end
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            fail({"cannot open parameter file ", path});
+
+        while ($fgets(line, file)) begin
+            // Words are counted first, because $sscanf as Verilator builds
+            // it returns -1 when the line ends before the format does.
+            count = word_count(line);
+            if (count == 0 || $sscanf(line, "%s", name) != 1 || name[0] == "#")
+                continue;
+            case (count)
+                2:       void'($sscanf(line, "%s %s", name, first_word));
+                3:       void'($sscanf(line, "%s %s %s", name, first_word, second_word));
+                4:       void'($sscanf(line, "%s %s %s %s", name, first_word, second_word, third_word));
+                default: ;
+            endcase
+
+            // matrix entries
+            if (name == "self") begin
+                if (count != 3 || !is_number(second_word) || $sscanf(second_word, "%f", value) != 1)
+                    fail({"garbled self line: ", line});
+                index = node_index(first_word);
+                if (index < 0)
+                    fail({"unknown node in self line: ", line});
+                if (seen_self[index] > 0)
+                    fail({"self capacitance given twice: ", first_word});
+                seen_self[index]++;
+                maxwell[index][index] = value * FEMTO;
+                continue;
+            end
+            if (name == "couple") begin
+                if (count != 4 || !is_number(third_word) || $sscanf(third_word, "%f", value) != 1)
+                    fail({"garbled couple line: ", line});
+                first = node_index(first_word);
+                if (first < 0)
+                    fail({"unknown node in couple line: ", line});
+                if (value < 0.0)
+                    fail({"negative coupling: ", line});
+                second = node_index(second_word);
+                if (second >= 0) begin
+                    if (second == first)
+                        fail({"node coupled to itself: ", line});
+                    if (seen_pair[first][second] > 0)
+                        fail({"coupling given twice: ", line});
+                    seen_pair[first][second]++;
+                    seen_pair[second][first]++;
+                    maxwell[first][second] = -value * FEMTO;
+                    maxwell[second][first] = -value * FEMTO;
+                    continue;
+                end
+                second = bottom_index(second_word);
+                if (second < 0)
+                    fail({"unknown node in couple line: ", line});
+                if (seen_plate[first][second] > 0)
+                    fail({"coupling given twice: ", line});
+                seen_plate[first][second]++;
+                plate[first][second] = value * FEMTO;
+                continue;
+            end
+
+            // scalars and the sampler table
+            if (count < 2 || !is_number(first_word) || $sscanf(first_word, "%f", value) != 1)
+                fail({"no number for ", name});
+            if (count > 2)
+                fail({"garbled line: ", line});
+            index = table_index(name, "sampler_v_");
+            if (index >= 0) begin
+                table_v[index] = value;
+                seen_v[index]++;
+                continue;
+            end
+            index = table_index(name, "sampler_tau_");
+            if (index >= 0) begin
+                table_t[index] = value * 1.0e-9;
+                seen_t[index]++;
+                continue;
+            end
+            index = scalar_index(name);
+            if (index < 0)
+                fail({"unknown parameter ", name});
+            if (seen_scalar[index] > 0)
+                fail({"parameter given twice: ", name});
+            seen_scalar[index]++;
+            case (index)
+                0: vref        = value;
+                1: vcm         = value;
+                2: temp        = value;
+                3: crep[0]     = value * FEMTO;
+                4: crep[1]     = value * FEMTO;
+                5: offset      = value * 1.0e-3;
+                6: noise       = value * 1.0e-6;
+                7: delay       = value;
+                8: clock_delay = value;
+                9: points      = $rtoi(value);
+            endcase
+        end
+        $fclose(file);
+
+        // every entry once
+        foreach (seen_scalar[i])
+            if (seen_scalar[i] != 1)
+                fail($sformatf("scalar parameter %0d of the list is missing", i));
+        if (points < 2 || points > POINTS)
+            fail($sformatf("sampler_points %0d out of 2 to %0d", points, POINTS));
+        for (int i = 0; i < POINTS; i++) begin
+            if ((i < points) != (seen_v[i] == 1 && seen_t[i] == 1) || seen_v[i] > 1 || seen_t[i] > 1)
+                fail($sformatf("sampler point %0d missing, repeated or beyond sampler_points", i));
+            if (i > 0 && i < points && table_v[i] <= table_v[i - 1])
+                fail("sampler voltages do not rise");
+        end
+        for (int i = 0; i < FLOATING; i++) begin
+            if (seen_self[i] != 1)
+                fail({"self capacitance missing: ", node_name(i)});
+            for (int j = 0; j < FLOATING; j++)
+                if (j != i && seen_pair[i][j] != 1)
+                    fail({"coupling missing: ", node_name(i), " ", node_name(j)});
+            for (int b = 0; b < BOTTOMS; b++)
+                if (seen_plate[i][b] != 1)
+                    fail($sformatf("coupling missing: %s to bottom plate %0d", node_name(i), b));
+        end
+
+        // The rest of each self term goes to nodes held at AC ground, so it
+        // cannot be negative.
+        for (int i = 0; i < FLOATING; i++) begin
+            sum = 0.0;
+            for (int j = 0; j < FLOATING; j++)
+                if (j != i)
+                    sum -= maxwell[i][j];
+            for (int b = 0; b < BOTTOMS; b++)
+                sum += plate[i][b];
+            if (maxwell[i][i] <= 0.0 || maxwell[i][i] < sum * (1.0 - 1.0e-6))
+                fail({"self capacitance not positive or below the sum of its couplings: ", node_name(i)});
+        end
+        for (int side = 0; side < 2; side++) begin
+            if (crep[side] <= 0.0)
+                fail("replica capacitance not positive");
+            maxwell[REPLICA + side][REPLICA + side] = crep[side];
+        end
+        if (temp < -273.0 || delay < 0.0 || clock_delay < 0.0 || noise < 0.0)
+            fail("temperature, delay or noise out of range");
+
+        // couplings that are not zero, so that a sparse file runs fast
+        for (int i = 0; i < NODES; i++) begin
+            links[i]  = 0;
+            plates[i] = 0;
+            for (int j = 0; j < NODES; j++)
+                if (j != i && maxwell[i][j] != 0.0) begin
+                    linked[i][links[i]] = j;
+                    links[i]++;
+                end
+            for (int b = 0; b < BOTTOMS; b++)
+                if (plate[i][b] != 0.0) begin
+                    plated[i][plates[i]] = b;
+                    plates[i]++;
+                end
+        end
+        loaded = 1;
+    endtask
 
     initial begin
         string path;
@@ -276,26 +428,21 @@ module sar8_model (
     // State of both sides
     // ------------------------------------------------------------------------
 
-    // Every bus node of a group holds the group's voltage. A section joined
-    // to its bus is part of the bus's group; an isolated one keeps its own.
-    real top     [0:1][0:SECTIONS-1];
-    real bottom  [0:1][0:SECTIONS-1];
-    real level   [0:BUSES-1];
-    real fixed   [0:BUSES-1];
-    real node    [0:BUSES-1];
-    int  group   [0:BUSES-1];
-    int  earlier [0:BUSES-1];
-    bit  held    [0:BUSES-1];
-    bit  cut     [0:BUSES-1];
-    real charge  [0:BUSES-1];
-    real total   [0:BUSES-1];
+    real level   [0:NODES-1];
+    real bottom  [0:BOTTOMS-1];
+    real target  [0:BOTTOMS-1];
+    real charge  [0:NODES-1];
+    real total   [0:NODES-1];
+    int  group   [0:NODES-1];
+    bit  held    [0:NODES-1];
+    int  earlier [0:NODES-1];
+    bit  was_held[0:NODES-1];
+    int  split   [0:NODES-1];
+    bit  cut     [0:NODES-1];
+    int  column  [0:NODES-1];
 
     function real gauss();
         gauss = $dist_normal(seed, 0, 1000000) / 1.0e6;
-    endfunction
-
-    function real thermal(input real capacitance);
-        thermal = $sqrt(BOLTZMANN * (temp + 273.15) / capacitance);
     endfunction
 
     // Tracking time constant at one input level, linear between table points
@@ -320,178 +467,228 @@ module sar8_model (
         return input_level - tau(input_level) * slope;
     endfunction
 
-    function int bus_of(input int side, input int section);
-        bus_of = 3 * side + (section < 8 ? X : Y);
-    endfunction
-
     // ------------------------------------------------------------------------
     // Groups of one word
     // ------------------------------------------------------------------------
 
-    // Bus labels through S, the replica switch and the short, the
-    // capacitance of each bus node with its joined sections, and whether
-    // the vcm switch holds it.
+    // Nodes joined through S, the replica switch, the short and equalize,
+    // and each section switch. A group is named by its lowest bus node or
+    // by its one top, and the vcm switch holds every group with a bus.
+    // A closed switch adds no capacitance of its own. Its channel takes
+    // charge at closing and gives it back at opening, which is charge
+    // injection, and the model holds none.
     task label(input logic [55:0] word);
-        int b;
-        for (b = 0; b < BUSES; b++) begin
-            group[b] = b;
-            node[b]  = fixed[b];
+        int x;
+        int y;
+        for (int n = 0; n < NODES; n++)
+            group[n] = n;
+        for (int side = 0; side < 2; side++) begin
+            x = BUS + 2 * side;
+            y = x + 1;
+            if (word[51])
+                merge(x, y);
+            if (word[50])
+                merge(y, REPLICA + side);
         end
-        for (int pass = 0; pass < 2; pass++) begin
-            for (int side = 0; side < 2; side++) begin
-                if (word[51])
-                    merge(3 * side + X, 3 * side + Y);
-                if (word[50])
-                    merge(3 * side + Y, 3 * side + REPLICA);
-            end
-            if (word[53] | word[52]) begin
-                merge(X, 3 + X);
-                merge(Y, 3 + Y);
-            end
+        if (word[53] | word[52]) begin
+            merge(BUS, BUS + 2);
+            merge(BUS + 1, BUS + 3);
         end
         for (int side = 0; side < 2; side++)
             for (int k = 0; k < SECTIONS; k++)
-                if (word[32 + k]) begin
-                    b = bus_of(side, k);
-                    node[b] += cf[side][k];
-                end
-        for (b = 0; b < BUSES; b++)
-            held[b] = 0;
-        for (b = 0; b < BUSES; b++)
-            if (word[54] && b % 3 != REPLICA)
+                if (word[32 + k])
+                    group[SECTIONS * side + k] = group[BUS + 2 * side + (k < 8 ? 0 : 1)];
+        for (int n = 0; n < NODES; n++)
+            held[n] = 0;
+        if (word[54])
+            for (int b = BUS; b < BUS + 4; b++)
                 held[group[b]] = 1;
-        for (b = 0; b < BUSES; b++)
-            held[b] = held[group[b]];
+        for (int n = 0; n < NODES; n++)
+            held[n] = held[group[n]];
     endtask
 
     task merge(input int a, input int b);
         int low;
-        low = (group[a] < group[b]) ? group[a] : group[b];
-        for (int n = 0; n < BUSES; n++)
-            if (group[n] == group[a] || group[n] == group[b])
+        int high;
+        low  = (group[a] < group[b]) ? group[a] : group[b];
+        high = (group[a] < group[b]) ? group[b] : group[a];
+        for (int n = BUS; n < NODES; n++)
+            if (group[n] == high)
                 group[n] = low;
     endtask
-
-    function real group_capacitance(input int g);
-        group_capacitance = 0.0;
-        for (int b = 0; b < BUSES; b++)
-            if (group[b] == g)
-                group_capacitance += node[b];
-    endfunction
 
     // ------------------------------------------------------------------------
     // Charge steps
     // ------------------------------------------------------------------------
 
     // Switches that open do so first, then the plates move, then the
-    // switches that close share charge, the order phase_gen keeps.
+    // switches that close share charge, the order phase_gen keeps. Each
+    // group of the closed switches keeps the charge it held before, so one
+    // solve with the new plate levels covers the three parts.
     task step(input logic [55:0] previous, input logic [55:0] present);
-        logic [55:0] kept;
-        logic [15:0] opened;
-        logic [15:0] closed;
-        real         target;
-        real         moved;
-        bit          plates;
-        int          bus;
+        logic [55:0] opened;
+        logic [55:0] closed;
+        bit          cuts;
+        bit          changed;
 
-        kept   = previous & present;
-        opened = previous[47:32] & ~present[47:32];
-        closed = present[47:32] & ~previous[47:32];
+        opened = previous & ~present;
+        closed = present & ~previous;
+        cuts   = noisy && ((opened[54:50] != 0) || (opened[47:32] != 0));
 
         // bottom plates still on the input take it at this instant
         if (previous[55])
             for (int side = 0; side < 2; side++)
                 for (int k = 0; k < SECTIONS; k++)
-                    bottom[side][k] = sampled(side);
+                    bottom[SECTIONS * side + k] = sampled(side);
 
-        // opening switches, with the kT/C of each group they cut
-        label(previous);
-        for (int b = 0; b < BUSES; b++) begin
-            earlier[b] = group[b];
-            cut[b]     = held[b];
-        end
-        if (opened != 0)
-            for (int side = 0; side < 2; side++)
-                for (int k = 0; k < SECTIONS; k++)
-                    if (opened[k]) begin
-                        top[side][k] = level[bus_of(side, k)];
-                        if (noisy)
-                            top[side][k] += gauss() * thermal(cf[side][k]);
-                        cut[bus_of(side, k)] = 1;
-                    end
-        label(kept);
-        if (noisy)
-            for (int b = 0; b < BUSES; b++) begin
-                for (int n = 0; n < BUSES; n++)
-                    if (earlier[n] == earlier[b] && group[n] != group[b])
-                        cut[b] = 1;
-                if (cut[b] && held[b])
-                    cut[b] = 0;
+        // plate levels of the new word
+        changed = cuts || (closed[54:50] != 0) || (closed[47:32] != 0);
+        for (int side = 0; side < 2; side++)
+            for (int k = 0; k < SECTIONS; k++) begin
+                if (present[55])
+                    target[SECTIONS * side + k] = sampled(side);
+                else if (present[49])
+                    target[SECTIONS * side + k] = (side == 0 ? present[16 + k] : present[k]) ? vref : 0.0;
+                else
+                    target[SECTIONS * side + k] = bottom[SECTIONS * side + k];
+                if (target[SECTIONS * side + k] != bottom[SECTIONS * side + k])
+                    changed = 1;
             end
-        if (noisy)
-            for (int g = 0; g < BUSES; g++)
-                if (group[g] == g && group_cut(g))
-                    shift(g, gauss() * thermal(group_capacitance(g)));
+        if (!changed)
+            return;
 
-        // plates of the new word
-        plates = previous[55] || present[55] || previous[49] != present[49]
-                 || previous[31:0] != present[31:0];
-        if (plates) begin
-            for (int b = 0; b < BUSES; b++)
-                charge[b] = 0.0;
-            for (int side = 0; side < 2; side++)
-                for (int k = 0; k < SECTIONS; k++) begin
-                    if (present[55])
-                        target = sampled(side);
-                    else if (present[49])
-                        target = (side == 0 ? present[16 + k] : present[k]) ? vref : 0.0;
-                    else
-                        target = bottom[side][k];
-                    moved = cc[side][k] * (target - bottom[side][k]);
-                    bottom[side][k] = target;
-                    bus = group[bus_of(side, k)];
-                    if (kept[32 + k])
-                        charge[bus] += moved;
-                    else
-                        top[side][k] += moved / cf[side][k];
-                end
-            for (int g = 0; g < BUSES; g++)
-                if (group[g] == g && !held[g] && charge[g] != 0.0)
-                    shift(g, charge[g] / group_capacitance(g));
+        // charge of every node before the step
+        for (int i = 0; i < NODES; i++) begin
+            charge[i] = maxwell[i][i] * level[i];
+            for (int l = 0; l < links[i]; l++)
+                charge[i] += maxwell[i][linked[i][l]] * level[linked[i][l]];
+            for (int l = 0; l < plates[i]; l++)
+                charge[i] -= plate[i][plated[i][l]] * bottom[plated[i][l]];
         end
 
-        // closing switches share charge
-        for (int b = 0; b < BUSES; b++)
-            charge[b] = level[b] * node[b];
-        if (closed != 0)
-            for (int side = 0; side < 2; side++)
-                for (int k = 0; k < SECTIONS; k++)
-                    if (closed[k]) begin
-                        bus = bus_of(side, k);
-                        charge[bus] += top[side][k] * cf[side][k];
-                    end
-        label(present);
-        for (int g = 0; g < BUSES; g++) begin
-            total[g] = 0.0;
-            for (int b = 0; b < BUSES; b++)
-                if (group[b] == g)
-                    total[g] += charge[b];
-        end
-        for (int b = 0; b < BUSES; b++)
-            level[b] = held[b] ? vcm : total[group[b]] / group_capacitance(group[b]);
+        // kT/C of every group that an opening switch cuts from the rest of
+        // its group or from vcm, as a charge on the group
+        if (cuts)
+            inject(previous, previous & present);
+
+        for (int b = 0; b < BOTTOMS; b++)
+            bottom[b] = target[b];
+        settle(present);
     endtask
 
-    function bit group_cut(input int g);
-        group_cut = 0;
-        for (int b = 0; b < BUSES; b++)
-            if (group[b] == g && cut[b])
-                group_cut = 1;
-    endfunction
+    task inject(input logic [55:0] previous, input logic [55:0] kept);
+        label(previous);
+        for (int n = 0; n < NODES; n++) begin
+            earlier[n]  = group[n];
+            was_held[n] = held[n];
+            split[n]    = -1;
+            cut[n]      = 0;
+            total[n]    = 0.0;
+        end
+        label(kept);
+        for (int n = 0; n < NODES; n++)
+            if (split[earlier[n]] < 0)
+                split[earlier[n]] = group[n];
+            else if (split[earlier[n]] != group[n])
+                split[earlier[n]] = NODES;
+        for (int n = 0; n < NODES; n++)
+            if (!held[n] && (was_held[n] || split[earlier[n]] == NODES))
+                cut[group[n]] = 1;
+        for (int i = 0; i < NODES; i++)
+            if (cut[group[i]])
+                for (int j = 0; j < NODES; j++)
+                    if (group[j] == group[i])
+                        total[group[i]] += maxwell[i][j];
+        for (int g = 0; g < NODES; g++)
+            if (cut[g])
+                charge[g] += gauss() * $sqrt(BOLTZMANN * (temp + 273.15) * total[g]);
+    endtask
 
-    task shift(input int g, input real amount);
-        for (int b = 0; b < BUSES; b++)
-            if (group[b] == g)
-                level[b] += amount;
+    // New level of every group of a word from the charges of its nodes: one
+    // unknown per group that vcm does not hold.
+    real matrix [0:NODES-1][0:NODES-1];
+    real known  [0:NODES-1];
+    real answer [0:NODES-1];
+
+    task settle(input logic [55:0] word);
+        int unknowns;
+        int row;
+        int other;
+        label(word);
+        unknowns = 0;
+        for (int n = 0; n < NODES; n++)
+            if (group[n] == n && !held[n]) begin
+                column[n] = unknowns;
+                unknowns++;
+            end
+        for (int n = 0; n < NODES; n++)
+            column[n] = held[n] ? -1 : column[group[n]];
+
+        for (int r = 0; r < unknowns; r++) begin
+            known[r] = 0.0;
+            for (int c = 0; c < unknowns; c++)
+                matrix[r][c] = 0.0;
+        end
+        for (int i = 0; i < NODES; i++) begin
+            row = column[i];
+            if (row >= 0) begin
+                known[row] += charge[i];
+                matrix[row][row] += maxwell[i][i];
+                for (int l = 0; l < plates[i]; l++)
+                    known[row] += plate[i][plated[i][l]] * bottom[plated[i][l]];
+                for (int l = 0; l < links[i]; l++) begin
+                    other = linked[i][l];
+                    if (column[other] >= 0)
+                        matrix[row][column[other]] += maxwell[i][other];
+                    else
+                        known[row] -= maxwell[i][other] * vcm;
+                end
+            end
+        end
+
+        eliminate(unknowns);
+        for (int n = 0; n < NODES; n++)
+            level[n] = (column[n] >= 0) ? answer[column[n]] : vcm;
+    endtask
+
+    // Gaussian elimination with partial pivoting on matrix and known
+    task eliminate(input int size);
+        int  best;
+        real swap;
+        real factor;
+        for (int c = 0; c < size; c++) begin
+            best = c;
+            for (int r = c + 1; r < size; r++)
+                if ((matrix[r][c] < 0 ? -matrix[r][c] : matrix[r][c])
+                        > (matrix[best][c] < 0 ? -matrix[best][c] : matrix[best][c]))
+                    best = r;
+            if ((matrix[best][c] < 0 ? -matrix[best][c] : matrix[best][c]) < 1.0e-21)
+                fail("singular capacitance matrix of the groups");
+            if (best != c) begin
+                for (int k = c; k < size; k++) begin
+                    swap            = matrix[c][k];
+                    matrix[c][k]    = matrix[best][k];
+                    matrix[best][k] = swap;
+                end
+                swap        = known[c];
+                known[c]    = known[best];
+                known[best] = swap;
+            end
+            for (int r = c + 1; r < size; r++) begin
+                factor = matrix[r][c] / matrix[c][c];
+                if (factor != 0.0) begin
+                    for (int k = c; k < size; k++)
+                        matrix[r][k] -= factor * matrix[c][k];
+                    known[r] -= factor * known[c];
+                end
+            end
+        end
+        for (int r = size - 1; r >= 0; r--) begin
+            answer[r] = known[r];
+            for (int k = r + 1; k < size; k++)
+                answer[r] -= matrix[r][k] * answer[k];
+            answer[r] = answer[r] / matrix[r][r];
+        end
     endtask
 
     // ------------------------------------------------------------------------
@@ -508,17 +705,11 @@ module sar8_model (
         #0.001;
         if (loaded && !$isunknown(word) && word !== applied) begin
             if (!started) begin
-                for (int side = 0; side < 2; side++) begin
-                    for (int k = 0; k < SECTIONS; k++) begin
-                        top[side][k]    = vcm;
-                        bottom[side][k] = sampled(side);
-                    end
-                    fixed[3 * side + X]       = cx[side];
-                    fixed[3 * side + Y]       = cy[side];
-                    fixed[3 * side + REPLICA] = crep[side];
-                end
-                for (int b = 0; b < BUSES; b++)
-                    level[b] = vcm;
+                for (int side = 0; side < 2; side++)
+                    for (int k = 0; k < SECTIONS; k++)
+                        bottom[SECTIONS * side + k] = sampled(side);
+                for (int n = 0; n < NODES; n++)
+                    level[n] = vcm;
                 applied = word;
                 started = 1;
             end
@@ -537,7 +728,7 @@ module sar8_model (
     always @(negedge clk) begin
         if (started && comp_en === 1'b1) begin
             #(clock_delay);
-            difference = level[3 + X] - level[X] - offset + (noisy ? noise * gauss() : 0.0);
+            difference = level[BUS + 2] - level[BUS] - offset + (noisy ? noise * gauss() : 0.0);
             seen_delay = delay;
             decision <= #(seen_delay) (difference > 0.0);
         end

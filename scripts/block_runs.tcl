@@ -22,6 +22,8 @@ namespace eval blocks {
     variable noise_start    1e4
     variable noise_stop     1e11
     variable kit_names      {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_4}
+    variable matrix_tolerance_ff  0.05
+    variable matrix_tolerance_rel 0.01
 }
 
 # ----------------------------------------------------------------------------
@@ -163,7 +165,7 @@ proc blocks::array_line {ports name} {
     set nodes {}
     foreach port $ports {
         switch -regexp -- $port {
-            {^b[pn][0-9]+$}           { lappend nodes [expr {$name eq "sample" ? "${name}_$port" : 0}] }
+            {^b[pn][0-9]+$}           { lappend nodes [expr {$name in {sample matrix} ? "${name}_$port" : 0}] }
             {^(x_p|x_n|y_p|y_n|vcm)$} { lappend nodes ${name}_$port }
             {^t[pn][0-9]+$}           { lappend nodes ${name}_$port }
             {^sec_g[0-9]+$}           { lappend nodes ${name}_sec }
@@ -301,6 +303,152 @@ proc blocks::array_deck {header netlist ports cells vdd vref {parts {buses sampl
     }
     lappend lines "echo \"RESULT end 1\"" ".endc" ".end"
     return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Capacitance matrix deck
+# ----------------------------------------------------------------------------
+
+# Nodes that float in the fine phase with S open: the section tops and the
+# four buses. The replica input is not among them, since the model keeps it
+# as crep alone.
+proc blocks::floating_nets {} {
+    return [concat [ratio::top_nets] {x_p y_p x_n y_n}]
+}
+
+# One copy of the array in the open state with the comparator in reset on
+# its X buses, every floating node and every bottom plate on a source of its
+# own. Each floating node is driven in turn, and the currents of all the
+# other sources give its couplings. The channels of closed switches are not
+# read, because the model leaves out their charge.
+proc blocks::matrix_deck {header netlist ports cells vdd vref} {
+    variable frequency
+    variable bus_level
+
+    set lines [list "* block runs, capacitance matrix of the floating nodes" \
+        ".include \"$header\"" ".include \"$netlist\"" $cells \
+        "vsupply vdd 0 {vdd}" "vreference vref 0 {vref}" \
+        "xhigh vdd 0 0 vdd vdd on sky130_fd_sc_hd__buf_1" \
+        "xlow 0 0 0 vdd vdd off sky130_fd_sc_hd__buf_1"]
+
+    lappend lines [array_line $ports matrix] [gate_sources matrix open $vdd deck] \
+        "xcomp_matrix matrix_x_n matrix_x_p off off off off off on vref matrix_out matrix_out_b vdd 0 comparator" \
+        "xload_matrix matrix_out 0 0 vdd vdd matrix_decision sky130_fd_sc_hd__buf_1" \
+        "vmatrix_vcm matrix_vcm 0 dc $bus_level"
+    foreach net [floating_nets] {
+        lappend lines "vm_$net matrix_$net 0 dc $bus_level ac 0"
+    }
+    foreach net [ratio::bottom_nets] {
+        lappend lines "vm_$net matrix_$net 0 dc 0 ac 0"
+    }
+
+    set scale "1e15 / (2 * pi * $frequency)"
+    set others [concat [floating_nets] [ratio::bottom_nets]]
+    lappend lines ".control" "set num_threads=1"
+    foreach net [floating_nets] {
+        lappend lines "alter @vm_$net\[acmag\] = 1" "ac lin 1 $frequency $frequency" \
+            "let value = -imag(i(vm_$net)) * $scale" "echo \"RESULT self_$net \$&value\""
+        foreach other $others {
+            if {$other ne $net} {
+                lappend lines "let value = imag(i(vm_$other)) * $scale" \
+                    "echo \"RESULT couple_${net}_$other \$&value\""
+            }
+        }
+        lappend lines "alter @vm_$net\[acmag\] = 0" "destroy all"
+    }
+    lappend lines "echo \"RESULT end 1\"" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Self capacitance of every floating node and its coupling to every other
+# floating node and to every bottom plate, in fF, as model parameters named
+# "self NODE" and "couple NODE OTHER". A coupling between two floating nodes
+# is read from both ends, and the two readings must agree within
+# matrix_tolerance_ff plus matrix_tolerance_rel of the larger; their mean is
+# kept. The off switches are not exactly reciprocal, and at ff_hot a top and
+# its bus read 0.013 fF apart from the two ends.
+proc blocks::matrix_figures {results} {
+    variable matrix_tolerance_ff
+    variable matrix_tolerance_rel
+    set nets [floating_nets]
+    set matrix [dict create]
+
+    foreach net $nets {
+        need $results self_$net
+        set value [dict get $results self_$net]
+        if {$value <= 0} {
+            error "self capacitance of $net is not positive: $value fF"
+        }
+        dict set matrix "self $net" [format %.4f $value]
+    }
+
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        set net [lindex $nets $i]
+        foreach other [lrange $nets [expr {$i + 1}] end] {
+            need $results [list couple_${net}_$other couple_${other}_$net]
+            set forward [dict get $results couple_${net}_$other]
+            set backward [dict get $results couple_${other}_$net]
+            set allowed [expr {$matrix_tolerance_ff + $matrix_tolerance_rel * max(abs($forward), abs($backward))}]
+            if {abs($forward - $backward) > $allowed} {
+                error "coupling of $net and $other reads $forward fF from $net and $backward fF from $other"
+            }
+            dict set matrix "couple $net $other" [coupling $net $other [expr {($forward + $backward) / 2.0}]]
+        }
+    }
+
+    foreach net $nets {
+        foreach bottom [ratio::bottom_nets] {
+            need $results couple_${net}_$bottom
+            dict set matrix "couple $net $bottom" [coupling $net $bottom [dict get $results couple_${net}_$bottom]]
+        }
+    }
+    return $matrix
+}
+
+# A coupling below zero by less than the tolerance is written as zero
+proc blocks::coupling {net other value} {
+    variable matrix_tolerance_ff
+    if {$value < -$matrix_tolerance_ff} {
+        error "coupling of $net and $other is negative: $value fF"
+    }
+    return [format %.4f [expr {max(0.0, $value)}]]
+}
+
+# Largest coupling between the tops of two sections, and the largest
+# difference between a coupling of side P and the same one of side N
+proc blocks::matrix_summary {matrix} {
+    set largest {}
+    set unequal {}
+    for {set i 0} {$i < 16} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < 16} {incr j} {
+            foreach pair [list "tp$i tp$j" "tn$i tn$j" "tp$i tn$j" "tp$j tn$i"] {
+                set value [dict get $matrix "couple $pair"]
+                if {$largest eq {} || $value > [lindex $largest 0]} {
+                    set largest [list $value $pair]
+                }
+            }
+            set difference [expr {[dict get $matrix "couple tp$i tp$j"] - [dict get $matrix "couple tn$i tn$j"]}]
+            if {$unequal eq {} || abs($difference) > abs([lindex $unequal 0])} {
+                set unequal [list $difference "tp$i tp$j"]
+            }
+        }
+    }
+    return [dict create \
+        top_coupling_max_ff       [format %.3f [lindex $largest 0]] \
+        top_coupling_max_pair     [join [lindex $largest 1] -] \
+        top_coupling_unequal_ff   [format %.3f [lindex $unequal 0]] \
+        top_coupling_unequal_pair [join [lindex $unequal 1] -]]
+}
+
+# Total of each top line as cf_p0 .. cf_n15, for the bus figures
+proc blocks::top_totals {matrix} {
+    set totals [dict create]
+    foreach side {p n} {
+        for {set k 0} {$k < 16} {incr k} {
+            dict set totals cf_$side$k [dict get $matrix "self t$side$k"]
+        }
+    }
+    return $totals
 }
 
 # ----------------------------------------------------------------------------
@@ -712,7 +860,8 @@ proc blocks::density_at {spectrum index f} {
 # ----------------------------------------------------------------------------
 
 # Returns the model's parameters and a dict of the figures printed beside
-# them. The array and comparator decks run two at a time.
+# them. The decks run two at a time: the matrix beside the ratio runs, then
+# the array beside the trim, then the array beside the timing.
 proc blocks::run {header netlist library folder vdd temp vref trim} {
     variable kit_names
     set folder [file normalize $folder]
@@ -720,9 +869,17 @@ proc blocks::run {header netlist library folder vdd temp vref trim} {
     set netlist [file normalize $netlist]
     file mkdir $folder
     set cells [kit::cells $library $kit_names]
+    set netlist_text [read_file $netlist]
 
+    lassign [ratio::expose $netlist_text [concat [ratio::top_nets] {y_p y_n}]] exposed ports
+    set matrix_path [file join $folder block_matrix_netlist.spice]
+    write_file $matrix_path $exposed
+    set matrix_pipe [start [matrix_deck $header $matrix_path $ports $cells $vdd $vref] $folder block_matrix]
     lassign [sections $header $netlist $folder $vdd] weights ratio_figures
-    lassign [ratio::expose [read_file $netlist] {y_p y_n}] exposed ports
+    lassign [parse [finish $matrix_pipe $folder block_matrix]] matrix_results
+    set matrix [matrix_figures $matrix_results]
+
+    lassign [ratio::expose $netlist_text {y_p y_n}] exposed ports
     set exposed_path [file join $folder block_netlist.spice]
     write_file $exposed_path $exposed
     set array_pipe [start [array_deck $header $exposed_path $ports $cells $vdd $vref] $folder block_array]
@@ -741,8 +898,8 @@ proc blocks::run {header netlist library folder vdd temp vref trim} {
     need $array_results vcm_v
     set parameters [dict create vref $vref vcm [format %.4f [dict get $array_results vcm_v]] temp $temp]
     set buses [bus_figures $array_results $weights]
-    set parameters [dict merge $parameters $weights]
-    foreach name {cx_p cx_n cy_p cy_n crep_p crep_n} {
+    set parameters [dict merge $parameters $matrix]
+    foreach name {crep_p crep_n} {
         dict set parameters $name [dict get $buses $name]
     }
     dict set parameters offset_mv $offset_mv
@@ -751,8 +908,8 @@ proc blocks::run {header netlist library folder vdd temp vref trim} {
     dict set parameters clock_delay_ns [dict get $timing clock_delay_ns]
     set parameters [dict merge $parameters [sampler_figures $array_results]]
 
-    set figures [dict remove $buses cx_p cx_n cy_p cy_n crep_p crep_n]
-    set figures [dict merge $figures [dict create \
+    set figures [dict remove $buses crep_p crep_n]
+    set figures [dict merge $figures [matrix_summary $matrix] [dict create \
         trim_code           $code \
         integration_ns      [dict get $timing integration_ns] \
         section_error_pct   [dict get $ratio_figures section_error_pct]]]

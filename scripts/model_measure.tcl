@@ -12,8 +12,7 @@ namespace eval model {
     variable dbfs     -1
     variable sections {4 4 2 2 1 1 1 1 4 4 2 2 1 1 1 1}
     variable scalars {
-        vref vcm temp cx_p cx_n cy_p cy_n crep_p crep_n offset_mv noise_uv
-        delay_ns clock_delay_ns sampler_points
+        vref vcm temp crep_p crep_n offset_mv noise_uv delay_ns clock_delay_ns sampler_points
     }
 }
 
@@ -21,17 +20,49 @@ namespace eval model {
 # Parameter file
 # ----------------------------------------------------------------------------
 
+# Section tops and buses, whose capacitance matrix the model holds
+proc model::floating {} {
+    set nodes {}
+    foreach side {p n} {
+        for {set k 0} {$k < 16} {incr k} {
+            lappend nodes t$side$k
+        }
+    }
+    return [concat $nodes {x_p y_p x_n y_n}]
+}
+
+proc model::bottoms {} {
+    set nodes {}
+    foreach side {p n} {
+        for {set k 0} {$k < 16} {incr k} {
+            lappend nodes b$side$k
+        }
+    }
+    return $nodes
+}
+
+# Self terms, then each pair of floating nodes once, then each floating
+# node against each bottom plate
+proc model::matrix_names {} {
+    set floating [floating]
+    set names [lmap node $floating {list self $node}]
+    for {set i 0} {$i < [llength $floating]} {incr i} {
+        foreach other [lrange $floating [expr {$i + 1}] end] {
+            lappend names [list couple [lindex $floating $i] $other]
+        }
+    }
+    foreach node $floating {
+        foreach bottom [bottoms] {
+            lappend names [list couple $node $bottom]
+        }
+    }
+    return $names
+}
+
 # Every name the model reads, in the order of the file
 proc model::names {points} {
     variable scalars
-    set names $scalars
-    foreach kind {cc cf} {
-        foreach side {p n} {
-            for {set k 0} {$k < 16} {incr k} {
-                lappend names ${kind}_$side$k
-            }
-        }
-    }
+    set names [concat $scalars [matrix_names]]
     for {set i 0} {$i < $points} {incr i} {
         lappend names sampler_v_$i sampler_tau_$i
     }
@@ -43,8 +74,12 @@ proc model::write_params {path parameters {comment {}}} {
         error "no sampler_points among the parameters"
     }
     set names [names [dict get $parameters sampler_points]]
+    set known [dict create]
+    foreach name $names {
+        dict set known $name 1
+    }
     foreach name [dict keys $parameters] {
-        if {$name ni $names} {
+        if {![dict exists $known $name]} {
             error "unknown model parameter $name"
         }
     }

@@ -12,7 +12,7 @@ namespace eval linearity {
 }
 
 # ----------------------------------------------------------------------------
-# Weights with and without the sample's MIM draw
+# Capacitance matrix with and without the sample's MIM draw
 # ----------------------------------------------------------------------------
 
 # The kit scales every MIM unit by 1 + mismatch_factor * MC_MM_SWITCH *
@@ -32,7 +32,7 @@ proc linearity::two_pass {deck} {
         [string range $deck [expr {$stop + 1}] end]] \n]
 }
 
-# Lines of the second pass as RESULT lines, for ratio::parse
+# Lines of the second pass as RESULT lines, for blocks::parse
 proc linearity::nominal_text {text} {
     set lines {}
     foreach line [split $text \n] {
@@ -43,28 +43,24 @@ proc linearity::nominal_text {text} {
     return [join $lines \n]
 }
 
-# Section weights with the sample's draw and without mismatch, and the
-# buses of the sample, from three decks run two at a time.
+# Capacitance matrix with the sample's draw and without mismatch, and the
+# buses of the sample, from two decks run side by side.
 proc linearity::decks {header netlist library folder vdd vref} {
     set netlist_text [blocks::read_file $netlist]
     lassign [ratio::expose $netlist_text [concat [ratio::top_nets] {y_p y_n}]] exposed ports
     set exposed_path [file join $folder split_array_exposed.spice]
     blocks::write_file $exposed_path $exposed
 
-    set fine [blocks::start [two_pass [ratio::deck $header $exposed_path $ports fine $vdd]] \
-        $folder weights_fine]
-    set coarse [blocks::start [two_pass [ratio::deck $header $exposed_path $ports coarse $vdd]] \
-        $folder weights_coarse]
-    set text [blocks::finish $fine $folder weights_fine]
-    append text \n [blocks::finish $coarse $folder weights_coarse]
-
     set cells [kit::cells $library $blocks::kit_names]
+    set matrix [blocks::start [two_pass [blocks::matrix_deck $header $exposed_path $ports $cells $vdd $vref]] \
+        $folder matrix]
     set buses [blocks::start [blocks::array_deck $header $exposed_path $ports $cells $vdd $vref buses] \
         $folder buses]
+    set text [blocks::finish $matrix $folder matrix]
     lassign [blocks::parse [blocks::finish $buses $folder buses]] bus_results
 
-    set drawn [blocks::weights [ratio::parse $text]]
-    set nominal [blocks::weights [ratio::parse [nominal_text $text]]]
+    set drawn [blocks::matrix_figures [lindex [blocks::parse $text] 0]]
+    set nominal [blocks::matrix_figures [lindex [blocks::parse [nominal_text $text]] 0]]
     return [list $drawn $nominal $bus_results]
 }
 
@@ -76,12 +72,12 @@ proc linearity::decks {header netlist library folder vdd vref} {
 # sampler's lag, the noise and the decision delay do not move them as long
 # as a decision is registered in time. The delays are therefore the
 # timing budget's values, and the lag and noise are zero.
-proc linearity::parameters {weights buses vcm vref temp offset_mv} {
+proc linearity::parameters {matrix buses vcm vref temp offset_mv} {
     variable delay_ns
     variable clock_delay_ns
     set parameters [dict create vref $vref vcm $vcm temp $temp]
-    set parameters [dict merge $parameters $weights]
-    foreach name {cx_p cx_n cy_p cy_n crep_p crep_n} {
+    set parameters [dict merge $parameters $matrix]
+    foreach name {crep_p crep_n} {
         dict set parameters $name [dict get $buses $name]
     }
     dict set parameters offset_mv $offset_mv
@@ -126,7 +122,7 @@ proc linearity::run {header netlist library folder vdd temp vref offset_mv} {
     file mkdir $folder
     lassign [decks [file normalize $header] [file normalize $netlist] $library $folder $vdd $vref] \
         drawn nominal bus_results
-    set buses [blocks::bus_figures $bus_results $nominal]
+    set buses [blocks::bus_figures $bus_results [blocks::top_totals $nominal]]
     blocks::need $bus_results vcm_v
     set vcm [format %.4f [dict get $bus_results vcm_v]]
 

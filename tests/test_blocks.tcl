@@ -7,6 +7,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts block_runs.tcl]
+source [file join $root scripts model_measure.tcl]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -136,6 +137,93 @@ test weights-from-nets {coarse weight from the bottom plate, fine from the top n
     set weights [blocks::weights $results]
     list [dict get $weights cc_p3] [dict get $weights cf_p3] [dict get $weights cc_n3] [dict get $weights cf_n15]
 } -result {103 203 7 215}
+
+# ----------------------------------------------------------------------------
+# Capacitance matrix
+# ----------------------------------------------------------------------------
+
+# Results of a matrix deck whose only couplings are tp4 to tp5 (2 fF), tp1
+# to tn2 (6.5 fF) and tn6 to bp9 (0.3 fF), each floating node 30 fF in all
+proc matrix_results {} {
+    set results [dict create]
+    set others [concat [blocks::floating_nets] [ratio::bottom_nets]]
+    foreach net [blocks::floating_nets] {
+        dict set results self_$net 30.0
+        foreach other $others {
+            if {$other ne $net} {
+                dict set results couple_${net}_$other 0.0
+            }
+        }
+    }
+    foreach {net other value} {tp4 tp5 2.0 tp5 tp4 2.0 tp1 tn2 6.5 tn2 tp1 6.5 tn6 bp9 0.3} {
+        dict set results couple_${net}_$other $value
+    }
+    return $results
+}
+
+test matrix-known {self terms and couplings under the model's names} -body {
+    set matrix [blocks::matrix_figures [matrix_results]]
+    list [dict size $matrix] [dict get $matrix "self y_n"] [dict get $matrix "couple tp4 tp5"] \
+        [dict get $matrix "couple tp1 tn2"] [dict get $matrix "couple tn6 bp9"] [dict get $matrix "couple tp6 bp9"]
+} -result {1818 30.0000 2.0000 6.5000 0.3000 0.0000}
+
+test matrix-names {the matrix holds exactly the matrix names of the model's file} -body {
+    set names [dict keys [blocks::matrix_figures [matrix_results]]]
+    expr {[lsort $names] eq [lsort [model::matrix_names]]}
+} -result 1
+
+test matrix-mean {two close readings of one coupling give their mean} -body {
+    set results [dict replace [matrix_results] couple_tp5_tp4 2.01]
+    dict get [blocks::matrix_figures $results] "couple tp4 tp5"
+} -result 2.0050
+
+test matrix-disagree {readings 5 % apart fail} -body {
+    blocks::matrix_figures [dict replace [matrix_results] couple_tp5_tp4 2.1]
+} -returnCodes error -result {coupling of tp4 and tp5 reads 2.0 fF from tp4 and 2.1 fF from tp5}
+
+test matrix-disagree-other-end {the larger reading from the first end fails alike} -body {
+    blocks::matrix_figures [dict replace [matrix_results] couple_tp4_tp5 2.1]
+} -returnCodes error -result {coupling of tp4 and tp5 reads 2.1 fF from tp4 and 2.0 fF from tp5}
+
+test matrix-missing-end {a coupling read from one end only fails} -body {
+    blocks::matrix_figures [dict remove [matrix_results] couple_tn2_tp1]
+} -returnCodes error -result {result couple_tn2_tp1 is missing}
+
+test matrix-missing-self {a missing self term fails} -body {
+    blocks::matrix_figures [dict remove [matrix_results] self_x_n]
+} -returnCodes error -result {result self_x_n is missing}
+
+test matrix-missing-bottom {a missing coupling to a bottom plate fails} -body {
+    blocks::matrix_figures [dict remove [matrix_results] couple_tn6_bp9]
+} -returnCodes error -result {result couple_tn6_bp9 is missing}
+
+test matrix-self-zero {a self term that is not positive fails} -body {
+    blocks::matrix_figures [dict replace [matrix_results] self_tp7 0.0]
+} -returnCodes error -match glob -result {self capacitance of tp7 is not positive*}
+
+test matrix-negative {a coupling below zero beyond the tolerance fails} -body {
+    blocks::matrix_figures [dict replace [matrix_results] couple_tn6_bp9 -0.3]
+} -returnCodes error -result {coupling of tn6 and bp9 is negative: -0.3 fF}
+
+test matrix-negative-small {a coupling below zero within the tolerance reads zero} -body {
+    dict get [blocks::matrix_figures [dict replace [matrix_results] couple_tn6_bp9 -0.004]] "couple tn6 bp9"
+} -result 0.0000
+
+test matrix-totals {the self terms of the tops as fine totals} -body {
+    set totals [blocks::top_totals [blocks::matrix_figures [dict replace [matrix_results] self_tn9 41.5]]]
+    list [dict size $totals] [dict get $totals cf_n9] [dict get $totals cf_p0]
+} -result {32 41.5000 30.0000}
+
+test matrix-summary {largest coupling and largest difference between the sides} -body {
+    set results [dict replace [matrix_results] couple_tn4_tn5 1.25 couple_tn5_tn4 1.25]
+    blocks::matrix_summary [blocks::matrix_figures $results]
+} -result {top_coupling_max_ff 6.500 top_coupling_max_pair tp1-tn2 top_coupling_unequal_ff 0.750 top_coupling_unequal_pair tp4-tp5}
+
+test matrix-summary-other-order {the larger value found last is taken too} -body {
+    set results [dict replace [matrix_results] couple_tp14_tp15 7.0 couple_tp15_tp14 7.0 \
+        couple_tn4_tn5 1.25 couple_tn5_tn4 1.25 couple_tn14_tn15 8.0 couple_tn15_tn14 8.0]
+    blocks::matrix_summary [blocks::matrix_figures $results]
+} -result {top_coupling_max_ff 8.000 top_coupling_max_pair tn14-tn15 top_coupling_unequal_ff -1.000 top_coupling_unequal_pair tp14-tp15}
 
 # ----------------------------------------------------------------------------
 # Buses
@@ -315,6 +403,53 @@ test deck-noise-known {1.82 nV/rtHz read back, 64.4 uV over 0.4 ns} -body {
 test deck-offset-sign {inputs about a wrong offset give a wrong decision, which fails} -body {
     stand_in_run 5.0
 } -returnCodes error -match regexp -result {wrong sign|ngspice reported.*measure}
+
+# ----------------------------------------------------------------------------
+# Matrix deck on a stand-in array of known capacitance
+# ----------------------------------------------------------------------------
+
+# tests/cases/matrix_stand_in.spice with the comparator and kit stand-ins
+# of blocks_stand_in.spice, whose comparator adds no input capacitance
+proc matrix_stand_in_run {} {
+    global root startup
+    set folder [makeDirectory matrix_[clock clicks]]
+    set header [file join $folder header.spice]
+    blocks::write_file $header ".temp 27\n.param vdd=1.8 vref=1.2"
+    set text [blocks::read_file [file join $root tests cases matrix_stand_in.spice]]
+    append text \n [blocks::read_file [file join $root tests cases blocks_stand_in.spice]]
+    lassign [ratio::expose $text [concat [ratio::top_nets] {y_p y_n}]] exposed ports
+    set netlist [file join $folder netlist.spice]
+    blocks::write_file $netlist $exposed
+    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : {}}]
+    set ::env(SPICE_USERINIT_DIR) $startup
+    set failed [catch {
+        set pipe [blocks::start [blocks::matrix_deck $header $netlist $ports {} 1.8 1.2] $folder matrix]
+        lassign [blocks::parse [blocks::finish $pipe $folder matrix]] results
+    } message]
+    set ::env(SPICE_USERINIT_DIR) $saved
+    if {$failed} {
+        error $message
+    }
+    return [blocks::matrix_figures $results]
+}
+
+test deck-matrix-known {self terms and couplings of the stand-in read back} -body {
+    set matrix [matrix_stand_in_run]
+    set expected {
+        "self tp4" 20.0 "self tp1" 78.5 "self tn2" 42.5 "self tn6" 18.3 "self tp3" 36.4
+        "self x_p" 20.4 "self y_p" 8.25 "self x_n" 21.25 "self y_n" 9.15
+        "couple tp4 tp5" 2.0 "couple tp1 tn2" 6.5 "couple tp3 x_p" 0.4 "couple y_p x_n" 0.25
+        "couple tn6 bp9" 0.3 "couple y_n bn12" 0.15 "couple tp0 bp0" 64.0 "couple tn7 bn7" 16.0
+        "couple tp4 tp6" 0.0 "couple tn6 bn9" 0.0
+    }
+    set wrong {}
+    dict for {name value} $expected {
+        if {abs([dict get $matrix $name] - $value) > 0.001} {
+            lappend wrong $name [dict get $matrix $name]
+        }
+    }
+    set wrong
+} -result {}
 
 # ----------------------------------------------------------------------------
 # Offset at a code

@@ -46,6 +46,29 @@ test figures-garbled {a DNL that is not a number fails} -body {
 } -returnCodes error -result {dnl_lsb of the drawn linearity is not a number}
 
 # ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+
+proc sample_matrix {} {
+    set matrix [dict create]
+    foreach name [model::matrix_names] {
+        dict set matrix $name [expr {[lindex $name 0] eq "self" ? 30.0 : 0.0}]
+    }
+    return $matrix
+}
+
+test parameters-complete {the matrix, the replica and the budget delays make a whole file} -body {
+    set parameters [linearity::parameters [sample_matrix] {crep_p 8.3 crep_n 8.4 cx_p 21.9} 0.5 1.2 -40 1.25]
+    set path [model::write_params [file join [makeDirectory linearity] sample.params] $parameters]
+    list [dict get $parameters crep_n] [dict get $parameters offset_mv] [dict get $parameters delay_ns] \
+        [dict exists $parameters cx_p] [file exists $path]
+} -result {8.4 1.25 3.0 0 1}
+
+test parameters-no-replica {buses without the replica fail} -body {
+    linearity::parameters [sample_matrix] {crep_p 8.3 cx_p 21.9} 0.5 1.2 -40 1.25
+} -returnCodes error -match glob -result {*crep_n*}
+
+# ----------------------------------------------------------------------------
 # Two passes of one deck
 # ----------------------------------------------------------------------------
 
