@@ -1,17 +1,20 @@
 # Block runs of the real-number model
 
-The real-number model takes every parameter from block simulations made at the same corner, on the extracted split array and the schematics of the other cells. `scripts/block_runs.tcl` holds these runs, and the `model` and `adc` benches call them through `blocks::run`. They write the model's parameter file and return the figures printed beside it. The trim bench's per-sample linearity (`scripts/sample_linearity.tcl`) uses the array and bus runs alone.
+The real-number model takes every parameter from block simulations made at the same corner, on the extracted split array and the schematics of the other cells. `scripts/block_runs.tcl` holds these runs, and the `model` and `adc` benches call them through `blocks::run`. They write the model's parameter file and return the figures printed beside it. The trim bench's per-sample linearity (`scripts/sample_linearity.tcl`) uses the matrix and bus runs alone.
 
 ## 1 Runs
 
-Five ngspice decks are run at each corner, at most two at a time, and they are listed in the following table.
+Six ngspice decks are run at each corner, at most two at a time, and they are listed in the following table.
 
 | Deck | Circuit | Analyses | Parameters |
 |---|---|---|---|
-| `ratio_fine`, `ratio_coarse` | extracted array alone, from `ratio::run` | one 1 MHz ac run per top node and per bottom plate | `cc_*`, `cf_*` |
+| `block_matrix` | extracted array in the open state with the comparator in reset on its X buses, every top, bus and bottom plate on a source of its own | one 1 MHz ac run per top and bus | `self *`, `couple *` |
+| `ratio_fine`, `ratio_coarse` | extracted array alone, from `ratio::run` | one 1 MHz ac run per top node and per bottom plate | none, `section_error_pct` and the fine totals of the shortfalls are printed |
 | `trim` or `offset` | comparator with the trim deck's fine-phase source, from `scripts/trim_search.tcl` | trim at 1.8 V and 27 C, then the offset at the corner (`search`), or the offset at one code | `offset_mv` |
-| `block_array` | extracted array with the comparator in reset on its buses, and a second copy in the sampling state with its sampling switches, plate drivers and `vcm_divider` | op, then 1 MHz ac runs in five switch states and at nine input levels | `cx_*`, `cy_*`, `crep_*`, `vcm`, `sampler_*` |
+| `block_array` | extracted array with the comparator in reset on its buses, and a second copy in the sampling state with its sampling switches, plate drivers and `vcm_divider` | op, then 1 MHz ac runs in five switch states and at nine input levels | `crep_*`, `vcm`, `sampler_*` |
 | `block_timing` | `phase_gen` driving the comparator, and a second comparator held in its evaluation state | `.noise` from 10 kHz to 100 GHz, then a 34 ns transient of three decisions | `noise_uv`, `delay_ns`, `clock_delay_ns` |
+
+The capacitance matrix holds the 36 nodes that float in the fine phase with S open: the tops tp0 to tp15 and tn0 to tn15 and the buses x_p, y_p, x_n and y_n. Every section switch, S, the short, the vcm switch and the replica switch are off, and the comparator input is in the X buses. Each of these nodes is driven in turn, and the imaginary currents of all the other sources give its self capacitance, its coupling to every other floating node and its coupling to each of the 32 bottom plates. A coupling between two floating nodes is read from both ends, and the two readings must agree within 0.05 fF plus 1 %, else the block run fails. The off switches are not exactly reciprocal, so a top and its bus read up to 0.013 fF apart at ff_hot, and their mean is kept. The channel of a closed switch is not read, since the model holds no charge injection. The parameter file carries the matrix as `self NODE` and `couple NODE OTHER` lines in fF, each pair once in a fixed order, and the model refuses a file with an entry missing, repeated or garbled.
 
 The bus capacitances are read with every section open and S open, so that each bus is driven alone: `cx` on X, `cy` on Y, and `crep` as what the replica adds to Y when it is switched on. The fine-state total with S closed is checked against cx + cy. The relations of the bound state (bus X equal to cx plus the fine weights of SCA1) do not hold on the extracted array, because the fine weight of each section includes its coupling to the other top lines of its SCA, and that coupling lies inside the bus once the sections are joined. On the extracted array at tt the sum over one SCA exceeds the bound-state reading by 131 to 142 fF, so that relation would give cx near -120 fF. The shortfall of each bus is printed as `bound_x_p_shortfall_ff` and its companions (section 3).
 
@@ -33,7 +36,22 @@ The `model` bench (`benches/model.tcl`) runs the block runs with the comparator 
 | ff_cold | 48.24 | 0.083 | 0.098 | 0 | 0.522 / 0.522 | 215 | 0.77 | 0.037 | 46 s |
 | ff_hot | 47.89 | 0.108 | 0.144 | 0 | 0.519 / 0.519 | 326 | 1.18 | 0.036 | 36 s |
 
-The sndr, dnl and missing_codes rows hold at every corner. The stretch row sndr_48 misses at ff_hot by 0.11 dB. With the offset at the trim row's limit the DNL exceeds 0.5 LSB at both fast corners, and no code is missing. The nominal comparator trims to code 16 at every corner, with 0.016 mV left. The block runs alone take about 35 s of CPU time a corner with the trim search, and about 21 s with a fixed code.
+The sndr, dnl and missing_codes rows hold at every corner. The stretch row sndr_48 misses at ff_hot by 0.11 dB. With the offset at the trim row's limit the DNL exceeds 0.5 LSB at both fast corners, and no code is missing. The nominal comparator trims to code 16 at every corner, with 0.016 mV left. The block runs alone take about 35 s of CPU time a corner with the trim search, and about 21 s with a fixed code. The model of these runs knew each section by a coarse and a fine weight only, and so held no coupling between the top lines of different sections.
+
+The model now holds the capacitance matrix of section 1. The same command on commit c954ed8 at three corners gave the figures of the following table, next to those of its parent commit 15e691f on the same machine. Every figure comes from the model on the extracted array, and the CPU time is that of the whole `signoff sim` run.
+
+| Corner | Model | sndr_db | dnl_lsb | inl_lsb | missing_codes | DNL at +4 / -4 mV | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | weights, 15e691f | 48.31 | 0.077 | 0.097 | 0 | 0.462 / 0.462 | 52 s |
+| tt | matrix, c954ed8 | 46.15 | 0.388 | 0.811 | 0 | 0.548 / 0.549 | 65 s |
+| ff_cold | weights, 15e691f | 48.24 | 0.083 | 0.098 | 0 | 0.522 / 0.522 | 56 s |
+| ff_cold | matrix, c954ed8 | 45.89 | 0.427 | 0.883 | 0 | 0.604 / 0.605 | 72 s |
+| ff_hot | weights, 15e691f | 47.89 | 0.108 | 0.144 | 0 | 0.519 / 0.519 | 45 s |
+| ff_hot | matrix, c954ed8 | 45.63 | 0.427 | 0.905 | 0 | 0.606 / 0.607 | 56 s |
+
+The sndr row now misses at ff_cold and ff_hot, and the dnl and missing_codes rows hold. The narrowest codes are 3 and 12 and their repeats every 16 codes (0.58 LSB wide at ff_cold), each next to a wide one (2 and 13), and the INL swings by about 0.4 LSB within each 16-code interval. The transistor converter reads code 12 only 0.1 to 0.3 LSB wide at ff_cold, so part of the error is not in the model. The comparator's kickback on the common mode of the fine node (`doc/failures/split-array-isolated-section-coupling.md`) is one such part.
+
+The same parameter files with every coupling between two tops set to zero, each top's self capacitance kept, give 48.35 dB, 0.020 LSB DNL and 0.031 LSB INL at tt, 48.32 dB, 0.016 LSB and 0.027 LSB at ff_cold, and 47.97 dB, 0.034 LSB and 0.054 LSB at ff_hot. At tt, zeroing the couplings within each side alone leaves 0.64 LSB of DNL, and zeroing those between the sides alone leaves 0.28 LSB, so both kinds of coupling act and partly cancel.
 
 The sampler's lag at tt rises from 0.556 ns at 0 V to 0.807 ns at 1.05 V (0.251 ns of spread). The sampler bench's step time constants on the schematic read 0.663 ns at most and 0.219 ns of spread at tt. The block run sees the extracted bottom plates and the path through the section switches to the buses, which that bench does not hold.
 
@@ -51,12 +69,14 @@ The bus capacitances at each corner are listed in the following table, in fF, fr
 | ff_cold | 20.80 | 17.37 | 7.97 | 21.36 | 16.12 | 7.96 | 38.69 | 144.4 |
 | ff_hot | 20.19 | 17.60 | 9.07 | 20.74 | 16.34 | 9.05 | 39.77 | 122.7 |
 
-The model shares charge over cx, cy, crep and the fine weights, so its coarse-phase top node is larger than the array's by about the shortfall of both buses, and its coarse attenuation smaller. That makes the model's coarse steps more sensitive to comparator offset and noise than the circuit.
+Before the capacitance matrix, the model shared charge over cx, cy, crep and the fine weights, so its coarse-phase top node was larger than the array's by about the shortfall of both buses. The matrix holds the coupling between the top lines of joined sections inside the bus, so cx and cy are printed only.
 
 ## 4 Per-sample linearity
 
-The trim bench runs, after trimming each sample, the model's code-edge search with that sample's own signed offset at the condition, once on the extracted weights without mismatch and once on the weights of the sample's own MIM draw. The kit scales each cap_mim_m3_1 unit by 1 + mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1) * sw_mm_cmim / sqrt(W L), and signoff's samples set MC_MM_SWITCH to 1. Both weight decks therefore run their control block twice in one ngspice run: first with the sample's draw, then after `alterparam mismatch_factor = 0` and `reset`. The second pass gives the weights of the run without samples exactly (cc_p0 79.9283 fF and cf_p0 158.619 fF at ss_cold, -40 C, in both). The bus capacitances come from the sample's own run, and the delays of the parameter file are the timing budget's (3 ns and 0.5 ns), since code edges from held inputs without noise do not depend on them.
+The trim bench runs, after trimming each sample, the model's code-edge search with that sample's own signed offset at the condition, once on the extracted capacitance matrix without mismatch and once on the matrix of the sample's own MIM draw. The kit scales each cap_mim_m3_1 unit by 1 + mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1) * sw_mm_cmim / sqrt(W L), and signoff's samples set MC_MM_SWITCH to 1. The matrix deck therefore runs its control block twice in one ngspice run: first with the sample's draw, then after `alterparam mismatch_factor = 0` and `reset`. The second pass gives the matrix of the run without samples exactly (self capacitance of tp0 158.619 fF at ss_cold, -40 C, against 158.654 fF with the draw of sample 1). The replica's capacitance comes from the sample's own run, and the delays of the parameter file are the timing budget's (3 ns and 0.5 ns), since code edges from held inputs without noise do not depend on them.
 
 The kit on this machine sets sw_mm_cmim to 4.7e-3, which gives a relative sigma of 0.47 % / sqrt(W L), or 0.166 % for a 2.68 um unit with the kit's 0.15 um edge growth. The drawn weights of the two samples run moved by 0.07 % to 0.18 % from the nominal ones. The random term of DNL is therefore about six times smaller than the 1.04 % per unit that the plan's review took.
 
-Two runs of `signoff sim signoff/sar8.toml trim --corner ss_cold --samples 2` were made. At -40 C (on the files of commit 391f7d7) the run took 64 s of CPU time, 32 s a sample, against 22 s a sample for the trim alone, and read sample_dnl_lsb 0.068 and 0.140 and sample_dnl_mim_lsb 0.085 and 0.142. At 85 C (on commit a9596c6) it took 53 s and read 0.081 and 0.151, and 0.101 and 0.153 with the draws. No code was missing and both samples passed at both temperatures. The 30-sample runs were not made.
+Two runs of `signoff sim signoff/sar8.toml trim --corner ss_cold --samples 2` were made. At -40 C (on the files of commit 391f7d7) the run took 64 s of CPU time, 32 s a sample, against 22 s a sample for the trim alone, and read sample_dnl_lsb 0.068 and 0.140 and sample_dnl_mim_lsb 0.085 and 0.142. At 85 C (on commit a9596c6) it took 53 s and read 0.081 and 0.151, and 0.101 and 0.153 with the draws. No code was missing and both samples passed at both temperatures. These runs used the model without the coupling between section tops.
+
+With the capacitance matrix, `signoff sim signoff/sar8.toml trim --corner ss_cold --samples 2` on commit c954ed8 took 116 s of CPU time for both samples at both temperatures. It read sample_dnl_lsb 0.353 and 0.401 at -40 C and 0.379 and 0.404 at 85 C (samples 1 and 2), and sample_dnl_mim_lsb 0.352, 0.400, 0.378 and 0.403 in the same order. No code was missing and both samples passed. The 30-sample runs were not made.
