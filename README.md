@@ -86,7 +86,7 @@ The crossings of the specification's ranges outside the locked corners were run 
 The split arrays of both sides are drawn by `layout/split_array.tcl`, a Magic
 Tcl script that `make layout` runs in batch into `build/layout/` (never
 committed). The 64 cap_mim_m3_1 units of both sides fill an 8 by 8 core inside
-a ring of dummies, 12639 um2 in all with the switch rows. Its matching is
+a ring of dummies, 16136 um2 in all with the switch rows. Its matching is
 listed below.
 
 - Each 4-unit and 2-unit section is common-centroid about the centre of the
@@ -96,7 +96,13 @@ listed below.
   gradient, and every active unit is surrounded by units.
 - SCA2 is the mirror image of SCA1. The top wiring of each array runs in bands
   of its own under each half, and the two arrays swap halves in one shielded
-  crossing at the axis, so SCA1 and SCA2 couple by 1.7 fF in all.
+  crossing at the axis, so SCA1 and SCA2 couple by 0.4 fF in all.
+- vss lines separate the top wiring of different sections: every channel
+  track, the lanes of each section (P and N side by side), the trim rows, the
+  crossing lines and the drops of neighbouring switch columns. No two
+  sections couple by more than 0.87 fF at tt, which costs a coarse
+  attenuation of 0.418 against 0.571 without the shields (`doc/attempts.md`,
+  section 10).
 - The section switches, switch S, the X/Y short, the `vcm` switches and the
   replica sit in rows along the lower edge, facing the top plates.
 - Each section's top wiring is levelled by a lane length from a trim table that

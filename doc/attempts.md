@@ -282,3 +282,27 @@ Each interlock delay is 1.8 to 2.1 times longer at ss_cold than at ff_cold, so t
 | phase_equalize | 4.90 | 4.74 | 4.78 | 4.97 | 4.96 |
 
 phase_cycle2 is a row at ss_cold and ss_hot only, and the other corners are printed for comparison. The phase generator draws 106.9 uW at tt in this bench, 83.0 to 149.4 uW over the corners. The planted circuit fault ties the samp_gb sense of the en_gate stack to drv_en, and gap_samp_en then reads -0.796 ns at tt, -1.106 ns at ss_cold, -1.111 ns at ss_hot, -0.584 ns at ff_cold and -0.659 ns at ff_hot on a patched copy. The adc bench at tt, run once on this schematic with the extracted array, converts all 16 held inputs to their ideal codes, agrees with the model on each, and reads 157.5 uW for the analog blocks and reference.
+
+## 10 Coupling between section top plates
+
+In the fine phase the isolated sections hold their level while others join the comparator node, so any capacitance between the top wiring of two sections moves the held level of one when the other joins. For two sections i and j, with C the extracted capacitance between two nets, the differential coupling D(i,j) = C(tp_i,tp_j) + C(tn_i,tn_j) - C(tp_i,tn_j) - C(tn_i,tp_j) carries a differential move of j into i, and the common-mode imbalance M(i,j) = C(tp_i,tp_j) + C(tp_i,tn_j) - C(tn_i,tn_j) - C(tn_i,tp_j) turns a common-mode move of j, such as the comparator's kickback, into a differential error on i (`doc/failures/split-array-isolated-section-coupling.md`). On the drawn array of section 8 the worst pairs at tt were D(0,1) = 75.3 fF, D(8,9) = 75.1 fF and D(0,3) = 13.3 fF, and M(2,1) = -6.7 fF and M(6,4) = 6.2 fF.
+
+A scratch copy of the layout script put each unit's track on a net of its own, cut from its lane. Of the 37.6 fF between tp0 and tp1 about 17 fF lay between the channel tracks of columns 0 and 7, where the units of sections 0 and 1 alternate down the column, 11 fF between the lanes of the two sections in both bands and 9 fF in their trim rows. The smaller couplings came from neighbouring lanes, from the metal1 tracks under the plate and their via stacks, from the stubs of neighbouring rows facing each other across the channel, and from the drops of neighbouring switch columns, which run 0.6 um (P) or 0.7 um (N) apart down to the switches.
+
+Every attempt below was drawn, had its trim table regenerated with `make layout-calibrate`, and was run with `signoff run signoff/split_array.toml` and `signoff sim signoff/sar8.toml fine_node` at tt and ss_cold, except where the table says not run. D and M are the worst pairs of the netlist that fine_node extracts at tt, section_ratio is the worst over tt, ss_cold and ff_hot, and a_c is the ratio bench's coarse_attenuation at tt. All figures are extracted. The attempts are listed in the following table, with capacitances in fF and the area in um².
+
+| Attempt | Change | Worst D | Worst M | section_ratio | c_fine, tt / ss_cold | Bound, tt / ss_cold | Area | a_c | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | Drawn array of section 8 | 75.3 (0,1) | -6.7 (2,1) | 0.093 % ff_hot | 40.9 / 41.9 | 3.62 / 3.80 | 12639 | 0.571 | starting point |
+| 1 | Each 4-unit trim row between two vss lines, up to three rows a section | 59.0 (0,1) | 6.7 (6,4) | 0.093 % ff_hot | 40.9 / 41.9 | 4.11 / 4.30 | 13308 | 0.537 | superseded |
+| 2 | A vss line between every two channel tracks, at a track pitch of 0.65 um. The P and N lanes of a section side by side with a vss line between sections in both bands, the P and N trim rows of a 4-unit section taking turns with a vss line between sections, and a vss line between the crossing lines of different sections. | 4.17 (0,1) | -2.90 (7,5) | 0.058 % ff_hot | 41.1 / 42.1 | 2.95 / 3.14 | 16136 | 0.433 | DRC failed, via3 pads 0.28 um from the new shields, superseded |
+| 3 | Attempt 2 before calibration with the switch columns 2.6 um and 3.9 um apart, for a vss line between every two neighbouring drops | not run | not run | not run | 42.1 / not run | not run | not run | not run | reverted |
+| 4 | Attempt 2 with a metal1 shield tied to the plate and strips of metal2 and metal3 between the tracks where they cross the plate. Drops stepped 0.7 um toward their own switch column under the lanes, with a vss line between neighbouring columns, and a metal4 vss line between neighbouring N drops over the P band, those columns 3.85 um apart instead of 3.3 um. Via3 pads beside shields at the least enclosure. | 1.35 (0,1) | 0.69 (6,4) | 0.058 % ff_hot | 41.4 / 42.4 | 2.96 / 3.15 | 16136 | 0.418 | superseded |
+| 5 | Attempt 4 with the lanes of the heaviest sections at the top of the lower band | 1.38 (0,1) | 0.70 (6,4) | 0.048 % tt, others not run | 41.4 / not run | 3.05 / not run | 16136 | 0.418 | reverted |
+| 6 | Attempt 4 with a vss line along each row gap of the channel, from the east shield to the shield under the next stub, and every channel shield cut to where tracks run on both sides of it | 0.81 (1,7) | 0.64 (2,3) | 0.058 % ff_hot | 41.4 / 42.4 | 2.47 / 2.67 | 16136 | 0.418 | kept |
+
+Attempt 1 removed 7.5 to 9.8 fF, the part in the trim rows, from each of the four same-side pairs of 4-unit sections, since most of their coupling lies in the channels and the lanes. Attempt 3 lengthened the switch row of each array by 4.2 um, which added 1.0 fF to the fine node, so attempt 4 widened only the three steps where two N drops cross the P band side by side on metal4 for 9 um. The P drops of neighbouring columns still share about 5 um at 0.6 um inside the P band, which leaves 0.74 to 0.87 fF between sections 0 and 5, 7 and 1, 4 and 6, and 2 and 3 of each array, the largest couplings left. In attempt 5 the lanes of sections 6 and 3 moved up, which shortened their tracks in the lower band but lengthened their drops by as much, and the fine unit read 39.39 fF against 39.43 fF. Attempt 6 removed 0.12 to 0.18 fF between the stubs of neighbouring rows, which faced each other across the open channel above the shorter track.
+
+The calibration holds every fine weight at its units times the fine unit, and the coarse top node of a side is the sum of its 16 fine weights less twice the capacitance between its sections, plus the buses and switches. Capacitance between two sections of one side therefore costs nothing in a_c, while the same capacitance to vss or to a top of the other side adds to the node. In attempt 6 the capacitance between sections of one side fell from 146.7 fF to 11.1 fF on the P side and from 138.5 fF to 10.2 fF on the N side, most of it now to vss and to the other side of the same section, and the shields and longer wiring raised the fine unit from 36.56 fF to 39.38 fF. The coarse top node grew from 947.7 fF to 1294.8 fF, and a_c fell from 0.571 to 0.418. Holding 0.571 without that coupling would need a fine unit of about 28.5 fF. Giving the P and N top of each section the same neighbours instead was not tried. The channel tracks of the 4-unit sections carry one side per column, so their coupling cannot become common mode without moving units, and a balance between lanes of unequal length would shift with every recalibration.
+
+In attempt 6 no two sections couple by more than 0.87 fF (tp2 to tp3 and tp10 to tp11), every |D| is at most 0.81 fF and every |M| at most 0.64 fF at tt, and D(0,1) reads 0.20 fF. Only the P and N tops of one section couple by more than 1 fF, from 17.0 fF for section 0 down to 1.9 fF for section 6. SCA1 and SCA2 couple by 0.4 fF in all, against 1.7 fF before. The wider channels (11.3 um instead of 7.9 um) and the vss slots in both bands make the core 28 % larger, and the fine node gains 0.5 fF from the 1.85 um longer switch row of each array. The adc, staircase and trim benches were not run on this array.
