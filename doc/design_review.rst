@@ -11,8 +11,8 @@ reading of the plan (S1 to S3) are kept below with the fix taken and the test
 or run that covers each. The first converter (schematics with wire loads at
 three corners) was then reviewed on its netlists, benches and one typical run
 (V1 to V7), and so were the plans for corners, layout, model and logic (W1 to
-W5). A run marked *later* does not exist yet and stands in
-``signoff/pending``.
+W5). X1 was found later on the converter itself. A run marked *later* does
+not exist yet and stands in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -271,3 +271,10 @@ The following table lists each failing case with its severity and cover.
        their leaders, so the window's width no longer eats its non-overlaps.
      - flow_setup and flow_hold of the ``flow`` bench, and the six phase gap
        rows with the window's width applied as adverse skew (now).
+   * - X1
+     - Centred inputs and a coupling-blind model hid a 0.2 LSB wide code 12
+       at ff_cold.
+     - serious
+     - vss lines between sections' top wiring, model on the extracted
+       capacitance matrix.
+     - staircase_dnl at ff_cold, model dnl and sndr (now).
