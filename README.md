@@ -24,22 +24,22 @@ A 5-bit capacitive trim on the comparator cancels its offset in production.
 
 ## 2 Results
 
-The following table gives each locked row with its limit and its worst figure over the corners and samples. Every figure comes from `signoff run signoff/sar8.toml` within `make test`, run by `.ci/run` on a clean clone of commit 7edad80 with an empty home folder on this 8-core machine. The leaf cells are simulated from their schematics with estimated wire loads, the split arrays of both sides from their drawn layout extracted with wiring capacitance, and the control logic through d_cosim. The model rows come from the real-number model with parameters from block runs at the same corner. The run ended SIGNOFF OPEN for sar8, with every failure listed in `signoff/pending`, and SIGNOFF PASS for the drawn array. The datasheet, `doc/datasheet.md`, gives the figures of every corner.
+The following table gives each locked row with its limit and its worst figure over the corners and samples. Every figure comes from `signoff run signoff/sar8.toml` within `make test`, run by `.ci/run` on a clean clone of commit 28fc0a4 with an empty home folder on this 8-core machine. The leaf cells are simulated from their schematics with estimated wire loads, the split arrays of both sides from their drawn layout extracted with wiring capacitance, and the control logic through d_cosim. The model rows come from the real-number model, which shares charge on the capacitance matrix of the extracted array and takes its other parameters from block runs at the same corner. The run ended SIGNOFF OPEN for sar8, with every failure listed in `signoff/pending`, and SIGNOFF PASS for the drawn array. The datasheet, `doc/datasheet.md`, gives the figures of every corner.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | codes_typical, worst code error on 16 held inputs | at most 1 LSB | 0 LSB | tt | `adc`, extracted array |
-| codes_corners, the same at every corner | at most 1 LSB | 1 LSB | ff_cold, ff_hot (0 at tt, ss_cold, ss_hot) | `adc`, extracted array |
-| power_typical, analog blocks and reference | at most 300 uW | 157.6 uW | tt | `adc`, extracted array |
+| codes_corners, the same at every corner | at most 1 LSB | 1 LSB | ff_hot (0 at the other corners) | `adc`, extracted array |
+| power_typical, analog blocks and reference | at most 300 uW | 157.8 uW | tt | `adc`, extracted array |
 | codes_120mhz, 10 MS/s (stretch) | at most 1 LSB | 0 LSB | tt | `adc120`, extracted array |
 | comparator_delay, 1 mV of either sign | at most 3 ns | 1.78 ns | ss_cold | `comparator`, schematic |
 | trim_offset, 30 samples after trim | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold | `trim`, schematic |
 | pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | `trim`, schematic |
-| sndr, -1 dBFS tone near 3.9 MHz | at least 46 dB | 47.89 dB | ff_hot (48.51 at ss_cold) | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
-| sndr_48 (stretch) | at least 48 dB | 47.89 dB | ff_hot | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12); missed at ff_hot only |
-| dnl | at most 0.5 LSB | 0.108 LSB | ff_hot | extracted weights, model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
-| missing_codes | 0 | 0 | every corner | model, extracted weights |
-| model_agreement, model against transistors on the 16 inputs | at most 1 LSB | 1 LSB | ff_cold, ff_hot (0 at tt, ss_cold, ss_hot) | `adc` and model |
+| sndr, -1 dBFS tone near 3.9 MHz | at least 46 dB | 47.70 dB | ff_hot (48.40 at ss_cold) | model on the extracted capacitance matrix |
+| sndr_48 (stretch) | at least 48 dB | 47.70 dB | ff_hot | model, missed at ff_hot only |
+| dnl | at most 0.5 LSB | 0.138 LSB | ff_cold | model on the extracted capacitance matrix |
+| missing_codes | 0 | 0 | every corner | model on the extracted capacitance matrix |
+| model_agreement, model against transistors on the 16 inputs | at most 1 LSB | 1 LSB | ff_hot (0 at the other corners) | `adc` and model |
 | logic_bench, failed checks over every code and seeded inputs | 0 | 0 | | `logic`, RTL and model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | `logic`, Icarus |
 | flow_violations, after detailed routing | 0 | 0 | | stock flow, sky130hd |
@@ -47,7 +47,7 @@ The following table gives each locked row with its limit and its worst figure ov
 | flow_hold, worst over slow and fast corners | at least 0 ns | 0.070 ns | | stock flow |
 | logic_power at 96 MHz (stretch, printed) | none | 687 uW | typical | stock flow |
 
-The adc bench also prints how many of the 16 held inputs leave their ideal code, which no row limits. It reads none at tt, ss_cold and ss_hot, one at ff_cold and two at ff_hot, each one code low near the middle of a 16-code interval. The cause is unequal coupling from joined sections to the P and N tops of isolated ones (`doc/failures/split-array-isolated-section-coupling.md`), which the model does not hold, so the model differs from the transistors on the same inputs. The power is 144.1 uW at ss_cold, 125.7 uW at ss_hot, 219.2 uW at ff_cold and 196.0 uW at ff_hot.
+The adc bench also prints how many of the 16 held inputs leave their ideal code, which no row limits. It reads none at tt, ss_cold, ss_hot and ff_cold, and two at ff_hot (88 and 136, each one code low), which the model does not reproduce. There the gate lines of the section switches shift the levels held by the N tops of the 1-unit sections by a few mV when the switches open in cycle 7 (`doc/failures/split-array-gate-feedthrough.md`), and the first fine decision goes the wrong way. The power is 144.2 uW at ss_cold, 126.0 uW at ss_hot, 219.4 uW at ff_cold and 196.2 uW at ff_hot.
 
 The project adds rows of its own for the budgets of the plan, listed in the following table from the same run. Each row holds at every corner unless a corner is named.
 
@@ -55,16 +55,18 @@ The project adds rows of its own for the budgets of the plan, listed in the foll
 |---|---|---|---|---|---|
 | comparator_decision, 1 mV of either sign | at most 3 ns | 2.30 ns | ss_hot (0.77 at ff_cold) | `comparator`, schematic | met |
 | comparator_wrong_decisions, history cases included | 0 | 0 | every corner | `comparator`, schematic | met |
-| fine_node_capacitance, one side | at most 32 fF | 42.9 fF | ss_hot (38.7 at ff_cold) | `fine_node`, extracted array | unmet, best of ten recorded attempts |
-| bound_balance, bus Y against half the coarse node | at most 1 fF | 3.85 fF | ff_hot (3.59 at ff_cold) | `fine_node`, extracted array | unmet, best of three recorded attempts |
+| staircase_dnl, widths of codes 11 to 14 and 18 to 20 from inputs 0.2 LSB apart | at most 0.5 LSB | 0.40 LSB | ff_cold | `staircase`, extracted array | met |
+| staircase_missing_codes, the same codes | 0 | 0 | ff_cold | `staircase`, extracted array | met |
+| fine_node_capacitance, one side | at most 32 fF | 43.4 fF | ss_hot (39.2 at ff_cold) | `fine_node`, extracted array | unmet, best of ten recorded attempts; the shields of `doc/attempts.md` section 10 add 0.5 fF |
+| bound_balance, bus Y against half the coarse node | at most 1 fF | 2.67 fF | ss_cold (2.41 at ff_cold) | `fine_node`, extracted array | unmet, best of the recorded layout attempts |
 | sampler_tau, one side with 500 Ohm source | at most 2.5 ns | 0.75 ns | ss_cold | `sampler`, schematic | met |
 | sampler_spread, signal-dependent part of tau | at most 0.2 ns | 0.255 ns | ss_cold | `sampler`, schematic | unmet, best of four recorded attempts |
 | phase_gen non-overlaps, six gaps, the control window's width as skew | at least 0.1 ns | 0.121 ns | ff_cold | `phase`, schematic | met |
 | phase_gate_delay, buffer input to last tier-0 edge | at most 0.7 ns | 0.60 ns | ss_cold | `phase`, schematic | met |
 | phase_cycle2, two dependent non-overlaps | at most 0.6 ns | 0.48 ns | ss_cold (0.47 at ss_hot) | `phase`, schematic | met |
 | phase_equalize, end of the cycle-7 short before the edge | at least 2 ns | 4.74 ns | ss_cold | `phase`, schematic | met |
-| sample_dnl, model DNL of each trimmed sample | at most 0.5 LSB | 0.238 LSB | ss_cold, -40 C (0.177 at 85 C) | `trim`, model on extracted weights | met |
-| sample_missing_codes, the same samples | 0 | 0 | ss_cold, -40 and 85 C | `trim`, model on extracted weights | met |
+| sample_dnl, model DNL of each trimmed sample | at most 0.5 LSB | 0.280 LSB | ss_cold, -40 C (0.213 at 85 C) | `trim`, model on the extracted matrix | met |
+| sample_missing_codes, the same samples | 0 | 0 | ss_cold, -40 and 85 C | `trim`, model on the extracted matrix | met |
 | sample_yield_mim, share within 0.5 LSB with each sample's own MIM draw (stretch) | at least 0.87 | 1 (30 of 30) | ss_cold, -40 and 85 C | `trim`, model | met |
 
 The drawn array has its own configuration, `signoff/split_array.toml`, which passed in the same CI run. Its figures are listed in the following table.
@@ -73,10 +75,10 @@ The drawn array has its own configuration, `signoff/split_array.toml`, which pas
 |---|---|---|---|
 | Magic and KLayout DRC | no error | no error | drawn array |
 | LVS against the split_array schematic | match | match | drawn array |
-| section_ratio, worst coarse or fine weight against its multiple of the mean unit | at most 0.15 % | 0.093 % (ff_hot) | `ratio`, extracted array |
-| Area of the drawn core | none | 12639 um2 | drawn array |
+| section_ratio, worst coarse or fine weight against its multiple of the mean unit | at most 0.15 % | 0.058 % (ff_hot) | `ratio`, extracted array |
+| Area of the drawn core | none | 16136 um2 | drawn array |
 
-The four planted faults were caught in the same run. `fault_layout` draws the lane of tn14 three times as long as that of its mirror image tn6 and moves section_ratio past 0.15 %. `fault_circuit` ties the samp_gb sense of the drivers' enable in phase_gen to drv_en, which moves phase_gap_samp_en to between -0.58 and -1.11 ns at the five corners. `fault_circuit_model` draws the sampler's nfet at L = 3.5 um instead of 0.35 um, which moves the model's sndr to 40.2 dB at ss_cold. `fault_logic` changes one entry of the fine selection table of `sar8_control`, which the logic bench catches.
+The four planted faults were caught in the same run. `fault_layout` draws the lane of tn14 three times as long as that of its mirror image tn6 and moves section_ratio to 10.3 %. `fault_circuit` ties the samp_gb sense of the drivers' enable in phase_gen to drv_en, which moves phase_gap_samp_en to between -0.58 and -1.11 ns at the five corners. `fault_circuit_model` draws the sampler's nfet at L = 3.5 um instead of 0.35 um, which moves the model's sndr to 40.1 dB at ss_cold. `fault_logic` changes one entry of the fine selection table of `sar8_control`, which the logic bench catches.
 
 The crossings of the specification's ranges outside the locked corners were run by `make crossings` and are listed in `doc/crossings.md`. The review cases of the plan and the first converter, with the test or run that covers each, are in `doc/design_review.rst`, and the recorded design attempts in `doc/attempts.md`. The production trim of the whole converter is `make trim` (`doc/trim.md`), and the trimmed yield of fixed-seed mismatch samples at ss_cold is `make yield` (`doc/yield.md`). Neither is part of CI.
 
@@ -135,20 +137,23 @@ listed in `signoff/pending`.
 
 `.ci/run` installs the Debian packages it uses (make, tcl, tcllib), checks
 that the other tools are present, and calls `make test`. The CI run of commit
-7edad80 took 31.5 minutes of wall time on this 8-core machine and 206
-minutes of CPU time, over the 30 minutes that the plan budgets. The CPU time
-of each bench is listed in the following table, from single runs of
+28fc0a4 took 56.5 minutes of wall time on this 8-core machine, against 31.5
+minutes for commit 7edad80 and the 30 minutes that the plan budgets. The
+staircase bench adds seven ngspice runs at ff_cold, and they were the last
+runs of the configuration to end, about ten minutes after the adc runs. The
+CPU time of each bench is listed in the following table, from single runs of
 `signoff sim` on the same machine during this work, some of them beside other
-runs. The adc bench dominates. With the interlocked phase_gen a conversion
-takes about 1.5 times the CPU time it took with the delay-chain phase_gen
-(28.6 against 18.9 CPU minutes at tt), and the cause has not been found, so
-CI misses its budget until the adc runs are made cheaper.
+runs. The adc and staircase benches dominate. With the interlocked phase_gen a
+conversion takes about 1.5 times the CPU time it took with the delay-chain
+phase_gen (28.6 against 18.9 CPU minutes at tt), and the cause has not been
+found, so CI misses its budget until the converter runs are made cheaper.
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
 | `adc` | 5 corners, 2 ngspice runs of 8 held inputs each after a discarded conversion, then the block runs and the model | 28.6 min at tt with the interlocked phase_gen; 16.6 min at ss_cold and 24.4 min at ff_hot with the earlier phase_gen |
 | `adc120` | tt | not run alone since the interlocked phase_gen (15 min before) |
-| `model` | 5 corners, block runs with the trim search, then the model | 0.6 min a corner (34 s at tt) |
+| `model` | 5 corners, block runs with the trim search and the capacitance matrix, then the model | 1.3 min at tt (75 s, on commit aace373) |
+| `staircase` | ff_cold, 7 ngspice runs of 8 or 7 held inputs each after a discarded conversion | about 75 min in all, 10 to 11 min a run beside other runs on commit 039b271; 15 to 16 min a run in the CI of 28fc0a4 |
 | `trim` | ss_cold, 30 samples at -40 and 85 C, each with the per-sample DNL | about 25 min (100 s for 4 runs) |
 | `phase` | 5 corners, and 5 more for `fault_circuit` | 1.9 min at tt |
 | `sampler` | 5 corners | 0.8 min a corner (single unloaded run, measured for the CI of f29064f) |

@@ -52,18 +52,20 @@ A conversion takes 12 cycles of `clk`, two of which sample, so the rate is 8 MS/
 
 ## 5 Performance
 
-Every figure of this section comes from `signoff run signoff/sar8.toml` within `make test`, run by `.ci/run` on a clean clone of commit 7edad80 with an empty home folder. The run ended SIGNOFF OPEN, with the three unmet rows of section 10 listed in `signoff/pending`. The converter rows are given at each corner in the following table. The adc rows come from transistors with the extracted array, the model rows from the model on the block runs of the same corner.
+Every figure of this section comes from `signoff run signoff/sar8.toml` within `make test`, run by `.ci/run` on a clean clone of commit 28fc0a4 with an empty home folder. The run ended SIGNOFF OPEN, with the three unmet rows of section 10 listed in `signoff/pending`. The converter rows are given at each corner in the following table. The adc and staircase rows come from transistors with the extracted array, the model rows from the model on the capacitance matrix of the extracted array and the block runs of the same corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| codes_corners, worst code error on 16 held inputs (LSB) | at most 1 | 0 | 0 | 0 | 1 | 1 | adc, extracted |
-| power, analog blocks and reference (uW) | at most 300 at tt | 157.6 | 144.1 | 125.7 | 219.2 | 196.0 | adc, extracted |
-| model_agreement (LSB) | at most 1 | 0 | 0 | 0 | 1 | 1 | adc and model |
-| sndr (dB) | at least 46 | 48.31 | 48.51 | 48.29 | 48.24 | 47.89 | model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
-| dnl (LSB) | at most 0.5 | 0.077 | 0.068 | 0.073 | 0.083 | 0.108 | extracted weights, model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
-| missing_codes | 0 | 0 | 0 | 0 | 0 | 0 | model, extracted weights |
+| codes_corners, worst code error on 16 held inputs (LSB) | at most 1 | 0 | 0 | 0 | 0 | 1 | adc, extracted |
+| power, analog blocks and reference (uW) | at most 300 at tt | 157.8 | 144.2 | 126.0 | 219.4 | 196.2 | adc, extracted |
+| model_agreement (LSB) | at most 1 | 0 | 0 | 0 | 0 | 1 | adc and model |
+| staircase_dnl, codes 11 to 14 and 18 to 20 (LSB) | at most 0.5 | | | | 0.40 | | staircase, extracted |
+| staircase_missing_codes | 0 | | | | 0 | | staircase, extracted |
+| sndr (dB) | at least 46 | 48.16 | 48.40 | 48.19 | 48.11 | 47.70 | model |
+| dnl (LSB) | at most 0.5 | 0.127 | 0.118 | 0.117 | 0.138 | 0.136 | model |
+| missing_codes | 0 | 0 | 0 | 0 | 0 | 0 | model |
 
-The inputs off their code at ff_cold (one) and ff_hot (two) are each one code low near the middle of a 16-code interval, from unequal coupling of joined sections to the P and N tops of isolated ones (`doc/failures/split-array-isolated-section-coupling.md`). The model does not hold this coupling. The stretch rows read codes_120mhz 0 LSB at tt (10 MS/s with a 120 MHz clock) and sndr_48 47.89 dB at ff_hot, the one corner below 48 dB (model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12)).
+The two inputs off their code at ff_hot (88 and 136) are each one code low in the middle of a 16-code interval, where the first fine decision sets the transition. The gate lines of the section switches shift the levels held by the N tops when the switches open in cycle 7, which the model does not hold (section 10). The staircase row measures the widths of codes 11 to 14 and 18 to 20 at ff_cold from 55 held inputs 0.2 LSB apart, and code 12 is the narrowest at 0.6 LSB. The stretch rows read codes_120mhz 0 LSB at tt (10 MS/s with a 120 MHz clock) and sndr_48 47.70 dB at ff_hot, the one corner below 48 dB.
 
 The rows of the blocks are given in the following table, in ns unless a unit is named.
 
@@ -73,8 +75,8 @@ The rows of the blocks are given in the following table, in ns unless a unit is 
 | comparator_wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
 | sampler_tau, 500 Ohm source | at most 2.5 | 0.66 | 0.75 | 0.74 | 0.61 | 0.60 | schematic |
 | sampler_spread | at most 0.2 | | 0.255 | | | | schematic |
-| fine_node_capacitance (fF) | at most 32 | 40.9 | 41.9 | 42.9 | 38.7 | 40.0 | extracted |
-| bound_balance (fF) | at most 1 | 3.62 | 3.80 | 3.74 | 3.59 | 3.85 | extracted |
+| fine_node_capacitance (fF) | at most 32 | 41.4 | 42.4 | 43.4 | 39.2 | 40.5 | extracted |
+| bound_balance (fF) | at most 1 | 2.47 | 2.67 | 2.63 | 2.41 | 2.66 | extracted |
 | phase_gap_vcm_samp | at least 0.1 | 0.172 | 0.232 | 0.236 | 0.130 | 0.140 | schematic |
 | phase_gap_samp_en | at least 0.1 | 0.164 | 0.247 | 0.232 | 0.121 | 0.129 | schematic |
 | phase_gap_en_sec | at least 0.1 | 0.337 | 0.516 | 0.490 | 0.246 | 0.261 | schematic |
@@ -93,8 +95,8 @@ The phase gaps are read with the control window's width (1.55 ns) applied as adv
 | comparator_delay | at most 3 ns | 1.78 ns | ss_cold | schematic |
 | trim_offset, 30 samples | at most 4 mV | 2.33 mV (-40 C), 1.70 mV (85 C) | ss_cold, trimmed at 1.8 V and 27 C | schematic |
 | pretrim_offset, 30 samples (printed) | none | 0.86 to 17.2 mV | ss_cold, -40 and 85 C | schematic |
-| sample_dnl, 30 trimmed samples | at most 0.5 LSB | 0.238 LSB (-40 C), 0.177 LSB (85 C) | ss_cold | extracted weights, model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12) |
-| sample_missing_codes | 0 | 0 | ss_cold, -40 and 85 C | model on extracted weights |
+| sample_dnl, 30 trimmed samples | at most 0.5 LSB | 0.280 LSB (-40 C), 0.213 LSB (85 C) | ss_cold | model on the extracted matrix |
+| sample_missing_codes | 0 | 0 | ss_cold, -40 and 85 C | model on the extracted matrix |
 | sample_yield_mim (stretch) | at least 0.87 | 1.0 (30 of 30 at each temperature) | ss_cold | model with each sample's MIM draw |
 | logic_bench, failed checks | 0 | 0 | every code and seeded inputs | RTL with the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | Icarus |
@@ -103,7 +105,7 @@ The phase gaps are read with the control window's width (1.55 ns) applied as adv
 | flow_hold | at least 0 ns | 0.070 ns | slow and fast corners, 5 % derate | stock flow |
 | logic_power (printed) | none | 687 uW | typical, 96 MHz | stock flow |
 
-The drawn array passes DRC, LVS and its own ratio row (0.093 % worst against 0.15 %, ff_hot) in `signoff/split_array.toml` in the same run.
+The drawn array passes DRC, LVS and its own ratio row (0.058 % worst against 0.15 %, ff_hot) in `signoff/split_array.toml` in the same run.
 
 ## 6 Offset trim
 
@@ -115,11 +117,11 @@ The runs of the procedure on the whole converter are listed in `doc/trim.md`. At
 
 ## 7 Linearity yield
 
-The locked rows dnl and missing_codes are judged on the extracted capacitor ratios without a random term. The trim bench adds two figures for each of its 30 mismatch samples at ss_cold, -40 C and 85 C: the model's DNL with that sample's own trimmed offset on the extracted weights (rows sample_dnl and sample_missing_codes), and the DNL with the sample's own MIM draw as well (stretch row sample_yield_mim, the share of samples within 0.5 LSB with no missing code).
+The locked rows dnl and missing_codes are judged on the extracted capacitor ratios without a random term. The trim bench adds two figures for each of its 30 mismatch samples at ss_cold, -40 C and 85 C: the model's DNL with that sample's own trimmed offset on the extracted capacitance matrix (rows sample_dnl and sample_missing_codes), and the DNL with the sample's own MIM draw as well (stretch row sample_yield_mim, the share of samples within 0.5 LSB with no missing code).
 
 The trimmed samples of the whole converter are converted by `make yield` at ss, 1.62 V, -40 C, each trimmed at 1.8 V and 27 C on its own process. The run on commit 788ac9c trimmed and converted 8 of 9 fixed-seed samples, each within 1 LSB on the 16 held inputs, and its generated table is `doc/yield.md`. Sample 5 failed in its trim because one of its 38 decisions stopped early inside ngspice (`doc/trim.md` section 5), so it has no conversion.
 
-The model bench also prints the DNL with a residual offset of 4 mV, the trim row's limit, of either sign: 0.462 LSB at tt, 0.406 at ss_cold, 0.411 at ss_hot, 0.522 at ff_cold and 0.519 at ff_hot (model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12)), so a part left at the limit of the trim would exceed 0.5 LSB at the fast corners. No row judges this figure. The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.238 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C (model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12)). The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
+The model bench also prints the DNL with a residual offset of 4 mV, the trim row's limit, of either sign: 0.529 LSB at tt, 0.466 at ss_cold, 0.468 at ss_hot, 0.599 at ff_cold and 0.605 at ff_hot, so a part left at the limit of the trim would exceed 0.5 LSB at tt and at the fast corners. No row judges this figure. The trim bench's figures for its 30 samples are in section 5: the worst DNL with each sample's trimmed offset is 0.280 LSB, with no missing code, and all 30 samples stay within 0.5 LSB with their own MIM draw as well, at -40 C and at 85 C. The kit on this machine draws each MIM unit with a relative sigma of 0.166 % (its `sw_mm_cmim` of 4.7e-3 over a 2.68 um unit), not the 1.04 % that the plan's review assumed, so the random term moves the DNL far less than the review expected.
 
 ## 8 Power
 
@@ -127,7 +129,7 @@ The power of the analog blocks and the reference at 8 MS/s is given in the follo
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Analog supply and reference (uW) | 157.6 | 144.1 | 125.7 | 219.2 | 196.0 |
+| Analog supply and reference (uW) | 157.8 | 144.2 | 126.0 | 219.4 | 196.2 |
 
 The power by block at tt is given in the following table. The split between the analog supply and the reference comes from the charge of each source in a single adc run at tt (`signoff sim signoff/sar8.toml adc --corner tt` on the circuits of commit bef29f7, which match those of the CI run). phase_gen is measured on its own supply in the phase bench at tt of the same CI run (106.9 uW, schematic with estimated loads), whose control pattern is the bench's and not a conversion, so it is an estimate of its share. The logic is reported by the stock flow at its typical corner.
 
@@ -140,7 +142,7 @@ The power by block at tt is given in the following table. The split between the 
 
 ## 9 Curves
 
-The curves below are made by `make plots` (`scripts/plots.tcl`, gnuplot driven from Tcl), which names the runs behind each in the generated `doc/plots/README.md`. The DNL, INL and spectrum come from the model at tt with the parameters of the model bench's block runs (extracted array, other cells from their schematics), model without the coupling between section top plates; the transistor converter fails the DNL limit at ff_cold (code 12). The offsets and the decision times come from the comparator's schematic.
+The curves below are made by `make plots` (`scripts/plots.tcl`, gnuplot driven from Tcl), which names the runs behind each in the generated `doc/plots/README.md`. The DNL, INL and spectrum come from the model at tt with the parameters of the model bench's block runs (the capacitance matrix of the extracted array, other cells from their schematics). The offsets and the decision times come from the comparator's schematic.
 
 ![DNL](plots/dnl.png)
 
@@ -162,12 +164,12 @@ The open rows are listed in the following table, each with its best figure and t
 
 | Row | Limit | Best figure | Attempts |
 |---|---|---|---|
-| fine_node_capacitance | at most 32 fF | 42.9 fF at ss_hot, extracted array | ten drawn attempts (section 5) |
-| bound_balance | at most 1 fF | 3.85 fF at ff_hot, extracted array | three layout attempts (section 8) |
+| fine_node_capacitance | at most 32 fF | 43.4 fF at ss_hot, extracted array | ten drawn attempts (section 5), the shields of section 10 |
+| bound_balance | at most 1 fF | 2.67 fF at ss_cold, extracted array | layout attempts of sections 8 and 10 |
 | sampler_spread | at most 0.2 ns | 0.255 ns at ss_cold, schematic | four sizing attempts (section 2) |
 
-The same three rows also miss at the crossings outside the locked corners (`doc/crossings.md`). The stretch row sndr_48 misses at ff_hot by 0.11 dB.
+The same three rows also miss at the crossings outside the locked corners (`doc/crossings.md`). The stretch row sndr_48 misses at ff_hot by 0.30 dB.
 
-The transistor converter fails the DNL limit at ff_cold. There code 12 is narrower than half an LSB, because the top plates of neighbouring sections couple in the drawn array and the fine phase moves the levels held by isolated sections. The model leaves this coupling out, so its DNL, INL and SNDR figures in this datasheet are those of a converter without it, and no bench of the project yet measures the widths of single codes on transistors.
+At ff_hot the transistor converter reads two of its 16 held inputs one code low, and scratch runs of the adc deck there put the transition into code 88 between 88.75 and 89.25 LSB and the one into 87 between 87.25 and 87.75 LSB, so code 88 is about 0.5 LSB wide. When the section switches open in cycle 7, the falling nfet gate lines couple about 0.07 fF more to the N top of each 1-unit section than the rising pfet gate lines, and the held level of those sections moves by 2.7 mV to 4.4 mV (`doc/failures/split-array-gate-feedthrough.md`). The model holds no gate line, and no row measures the transistor DNL at ff_hot. At ff_cold the staircase row holds with code 12 at 0.6 LSB, and the transistor transitions there sit 0.14 to 0.43 LSB above the model's edges.
 
 Two orders of phase_gen are not decided by its interlocks alone. A section bit that leaves the logic more than 68 ps (ff_cold) to 139 ps (ss_cold) ahead of samp, vcm_on, short_on and rep_on in cycle 0 would join its section before the drivers turn off, and the phase bench does not apply that pattern (`doc/failures/phase-control-skew.md`).
