@@ -170,6 +170,6 @@ The open rows are listed in the following table, each with its best figure and t
 
 The same three rows also miss at the crossings outside the locked corners (`doc/crossings.md`). The stretch row sndr_48 misses at ff_hot by 0.30 dB.
 
-At ff_hot the transistor converter reads two of its 16 held inputs one code low, and scratch runs of the adc deck there put the transition into code 88 between 88.75 and 89.25 LSB and the one into 87 between 87.25 and 87.75 LSB, so code 88 is about 0.5 LSB wide. When the section switches open in cycle 7, the falling nfet gate lines couple about 0.07 fF more to the N top of each 1-unit section than the rising pfet gate lines, and the held level of those sections moves by 2.7 mV to 4.4 mV (`doc/failures/split-array-gate-feedthrough.md`). The model holds no gate line, and no row measures the transistor DNL at ff_hot. At ff_cold the staircase row holds with code 12 at 0.6 LSB, and the transistor transitions there sit 0.14 to 0.43 LSB above the model's edges.
+At ff_hot the transistor converter reads two of its 16 held inputs one code low, and scratch runs of the adc deck there put the transitions into codes 87, 88 and 89 between 87.25 and 87.75, 88.75 and 89.25, and 89.25 and 89.75 LSB. Between the midpoints of those brackets code 87 is 1.5 LSB wide and code 88 0.5 LSB (0 to 1 LSB within them). When the section switches open in cycle 7, the falling nfet gate lines couple about 0.07 fF more to the N top of each 1-unit section than the rising pfet gate lines, and the held level of those sections moves by 2.7 mV to 4.4 mV (`doc/failures/split-array-gate-feedthrough.md`). The model holds no gate line, and no row measures the transistor DNL at ff_hot. At ff_cold the staircase row holds with code 12 at 0.6 LSB, and the transistor transitions there sit 0.14 to 0.43 LSB above the model's edges.
 
 Two orders of phase_gen are not decided by its interlocks alone. A section bit that leaves the logic more than 68 ps (ff_cold) to 139 ps (ss_cold) ahead of samp, vcm_on, short_on and rep_on in cycle 0 would join its section before the drivers turn off, and the phase bench does not apply that pattern (`doc/failures/phase-control-skew.md`).
