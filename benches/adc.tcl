@@ -33,24 +33,7 @@ if {[catch {
     set cells [kit::cells $library {sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}]
     set folders [adc_runs::prepare $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
         $adc_runs::held_codes $clock_hz $cells $adc_runs::zero_code]
-    set pipes {}
-    foreach folder $folders {
-        lappend pipes [open |[adc_runs::command $folder] r]
-    }
-
-    set failures {}
-    foreach folder $folders pipe $pipes {
-        read $pipe
-        if {[catch {close $pipe} message]} {
-            lappend failures "$folder: ngspice exited with an error"
-        }
-        foreach fault [adc_runs::log_faults [file join $folder adc.log]] {
-            lappend failures "$folder: $fault"
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [join [lrange $failures 0 4] \n]
-    }
+    adc_runs::run_all $folders
 
     set runs {}
     foreach folder $folders {

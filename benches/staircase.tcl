@@ -33,25 +33,7 @@ if {[catch {
         lappend folders [list $run_folder [llength $run]]
         incr index
     }
-    set pipes {}
-    foreach entry $folders {
-        lappend pipes [open |[adc_runs::command [lindex $entry 0]] r]
-    }
-
-    set failures {}
-    foreach entry $folders pipe $pipes {
-        set folder [lindex $entry 0]
-        read $pipe
-        if {[catch {close $pipe} message]} {
-            lappend failures "$folder: ngspice exited with an error"
-        }
-        foreach fault [adc_runs::log_faults [file join $folder adc.log]] {
-            lappend failures "$folder: $fault"
-        }
-    }
-    if {[llength $failures] > 0} {
-        error [join [lrange $failures 0 4] \n]
-    }
+    adc_runs::run_all [lmap entry $folders {lindex $entry 0}]
 
     set records {}
     foreach entry $folders {

@@ -89,6 +89,29 @@ proc adc_runs::command {run} {
     return [list sh -c "cd '$run' && exec ngspice -b adc.sp > adc.log 2>&1"]
 }
 
+# Runs ngspice in every folder side by side and waits for all of them. A
+# run that exits with an error or logs a fault fails the whole set, with
+# the first five complaints.
+proc adc_runs::run_all {folders} {
+    set pipes {}
+    foreach folder $folders {
+        lappend pipes [open |[command $folder] r]
+    }
+    set failures {}
+    foreach folder $folders pipe $pipes {
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            lappend failures "$folder: ngspice exited with an error"
+        }
+        foreach fault [log_faults [file join $folder adc.log]] {
+            lappend failures "$folder: $fault"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join [lrange $failures 0 4] \n]
+    }
+}
+
 # The same with its CPU time written to cpu.txt, for runs outside CI.
 proc adc_runs::timed_command {run} {
     return [list sh -c "cd '$run' && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b adc.sp > adc.log 2>&1"]

@@ -76,5 +76,45 @@ test prepare_runs {16 held inputs make two runs of eight after the discarded cod
     removeDirectory adc_runs_scratch
 } -result {2 1 1 1 1}
 
+# ----------------------------------------------------------------------------
+# runs side by side
+# ----------------------------------------------------------------------------
+
+proc run_folder {name deck} {
+    set folder [makeDirectory $name]
+    set handle [open [file join $folder adc.sp] w]
+    puts $handle $deck
+    close $handle
+    return $folder
+}
+
+test run_all_clean {two clean runs pass} -setup {
+    set good [run_folder run_good "* divider\nv1 1 0 1\nr1 1 0 1k\n.op\n.end"]
+    set other [run_folder run_other "* divider\nv1 1 0 2\nr1 1 0 2k\n.op\n.end"]
+} -body {
+    adc_runs::run_all [list $good $other]
+} -cleanup {
+    removeDirectory run_good
+    removeDirectory run_other
+} -result {}
+
+test run_all_fault {a run whose log holds an error fails the set} -setup {
+    set good [run_folder run_good "* divider\nv1 1 0 1\nr1 1 0 1k\n.op\n.end"]
+    set bad [run_folder run_bad "* unknown model\nv1 1 0 1\nq1 1 0 0 nomodel\n.op\n.end"]
+} -body {
+    adc_runs::run_all [list $good $bad]
+} -cleanup {
+    removeDirectory run_good
+    removeDirectory run_bad
+} -returnCodes error -match glob -result {*run_bad*}
+
+test run_all_missing {a folder without a deck fails} -setup {
+    set empty [makeDirectory run_empty]
+} -body {
+    adc_runs::run_all [list $empty]
+} -cleanup {
+    removeDirectory run_empty
+} -returnCodes error -match glob -result {*run_empty*}
+
 unset env(SIGNOFF_PROCESS)
 cleanupTests
